@@ -1,0 +1,41 @@
+# bridge_afe: the two commands are `make sim` (the main job) and `make test` (what CI runs).
+# Both set up what they need: a Python venv in build/venv with requirements.txt.
+SHELL := /bin/bash
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := signoff sim signoff/bridge_afe.toml
+
+.PHONY: setup sim test pytest signoff overload lpf_h0 lpf_noise corners
+
+setup: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# The main job: the whole chain at typical amplifies a bridge step and prints its figures.
+sim: setup
+	$(SIM) step --corner tt
+
+# What CI runs: the known-answer tests, then signoff on every configuration in signoff/.
+test: pytest signoff
+
+pytest: setup
+	python -m pytest -q tests
+
+signoff: setup
+	@set -e; for cfg in $(CONFIGS); do echo "== signoff run $$cfg"; signoff run $$cfg; done
+
+# Longer runs for the design review, recorded in docs/review.md (failures too).
+overload: setup   # R2: +10 mV full scale at ss_cold; lpf driven with 245 mV +- 128 mV at 200 kHz
+	$(SIM) overload --corner ss_cold
+	$(SIM) lpf_overload --corner ss_cold
+
+lpf_h0: setup     # R7: lpf H(0) at N = 0, 16, 31 at ss_hot and ff_cold
+	$(SIM) lpf_h0 --corner ss_hot
+	$(SIM) lpf_h0 --corner ff_cold
+
+lpf_noise: setup  # R8: lpf with bias_dac, noise referred to the bridge, at tt and ss_hot
+	$(SIM) lpf_noise --corner tt
+	$(SIM) lpf_noise --corner ss_hot

@@ -1,0 +1,1 @@
+"""Measurement code shared by the benches' post scripts and the trim procedure."""

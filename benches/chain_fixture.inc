@@ -1,0 +1,38 @@
+* Bench fixture around bridge_afe: the bridge, the clock, the reference and the trim word.
+* Included by the chain decks, which set the supplies vdd (the IP) and vbr (the bridge's
+* excitation, a separate source so that I(Vdd) is the IP's own current) and these params:
+*   drarm  step of the bottom-left arm, ohm      tstep  its start       tedge  its edge
+*   duty   clk's high time over its period        chop   1 chops, 0 holds phase A
+*   code   trim word N
+* Every logic level follows v(vdd), so that nothing drives an unpowered chip.
+.param rarm = 350
+.param fclk = 200k tclk = {1/fclk} tclkedge = 2n
+* The bridge's open-circuit step, from the bench's own vdd and arms (design review R5).
+.param dvoc = {vdd*((rarm + drarm)/(2*rarm + drarm) - 0.5)}
+Vdvoc dvoc 0 {dvoc}
+
+* Bridge of four 350-ohm arms; the bottom-left arm grows by drarm with a 1 us edge.
+* Vsig (0 V) is the input that .noise refers its noise to.
+R1 vbr brp {rarm}
+R2 brp br2 {rarm}
+Vsig brp inp DC 0 AC 1
+Vsense br2 br3 0
+Bdr br3 0 V = {drarm} * i(Vsense) * min(max((time - {tstep})/{tedge}, 0), 1)
+R3 vbr inn {rarm}
+R4 inn 0 {rarm}
+
+* Complementary 200 kHz clock through 1 kOhm with 2 ns edges.
+Vclkraw clkraw 0 PULSE(0 1 {tclk/4} {tclkedge} {tclkedge} {duty*tclk - tclkedge} {tclk})
+Bclk clks 0 V = v(vdd) * v(clkraw)
+Bclkb clkbs 0 V = v(vdd) * (1 - v(clkraw))
+Rclk clks clk 1k
+Rclkb clkbs clkb 1k
+Ben ens 0 V = v(vdd) * {chop}
+Ren ens chop_en 1k
+
+.include benches/ref_trim.inc
+
+* The IP, and the next stage's load: 10 pF per output.
+Xdut vdd 0 inp inn outp outn clk clkb chop_en iref trim4 trim3 trim2 trim1 trim0 bridge_afe
+Clp outp 0 10p
+Cln outn 0 10p

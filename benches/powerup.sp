@@ -1,0 +1,45 @@
+powerup: start-up from zero supply and the IP's supply current (rows idd, startup)
+* vdd (and with it iref, the clock and the trim word) ramps from 0 to its corner value in
+* 10 us, with the clock running; the transient starts from all nodes at zero (uic), not from
+* an operating point. After 200 us:
+*   idd_ua     mean current from Vdd over the last ten clock periods (the IP alone: the
+*              bridge has its own source, Vbr)
+*   cm_err_mv  worst |common mode - vdd/2| of the OTA outputs, the filter's first node and
+*              the filter outputs, each averaged over the last ten periods
+*   vtune_err_mv  |vtune after the ramp - vtune at the solved operating point|: a tuning loop
+*              resting at a rail leaves every common mode right but the corner wrong
+.param drarm = 0 tstep = 1 tedge = 1u duty = 0.5 chop = 1 code = 16
+Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
+Vbr vbr 0 DC {vdd} PWL(0 0 10u {vdd})
+.include benches/chain_fixture.inc
+.options method=gear
+.save v(vdd) i(Vdd) v(xdut.aop) v(xdut.aon) v(outp) v(outn) v(xdut.xlpf.n1p) v(xdut.xlpf.n1n) v(xdut.xlpf.vtune)
+.control
+set num_threads=1
+tran 20n 200u 0 20n uic
+meas tran iavg avg i(Vdd) from=150u to=200u
+meas tran cm_ota avg (v(xdut.aop)+v(xdut.aon))/2 from=150u to=200u
+meas tran cm_n1 avg (v(xdut.xlpf.n1p)+v(xdut.xlpf.n1n))/2 from=150u to=200u
+meas tran cm_out avg (v(outp)+v(outn))/2 from=150u to=200u
+meas tran vt_tran avg v(xdut.xlpf.vtune) from=190u to=200u
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+let e1 = abs(cm_ota - half)
+let e2 = abs(cm_n1 - half)
+let e3 = abs(cm_out - half)
+let emax = e1
+if e2 > emax
+  let emax = e2
+end
+if e3 > emax
+  let emax = e3
+end
+let idd = -iavg * 1e6
+let cmerr = emax * 1e3
+echo "idd_ua = $&idd"
+echo "cm_err_mv = $&cmerr"
+op
+let vt_op = v(xdut.xlpf.vtune)
+let vterr = abs(vt_tran - vt_op) * 1e3
+echo "vtune_err_mv = $&vterr"
+.endc
+.end

@@ -1,0 +1,113 @@
+* stb_lpf: loop gains of the Gm-C filter's own feedback loops (Middlebrook double injection)
+*
+* The lpf is rebuilt here from its leaf cells with the same wiring as cells/lpf.spice (keep the
+* two in step), because each loop is broken inside it: a 0 V probe Vp (ac in run 1) in series
+* between the loop's driving node d and its loaded node l, and a current Ip into d (ac in run 2).
+* Tv = -v(d)/v(l), Ti = (1 - i_f)/i_f with i_f = -i(Vp), T = (Tv Ti - 1)/(Tv + Ti + 2); the DC point
+* is untouched. Loops: node-1 CM (G2's sense -> loads of G1..G3), output CM (G4), master CM,
+* tuning (tune_amp's vtune -> the five cells). The Vref level loop inside tune_amp is not broken
+* here. Bias currents: ideal bench sinks at N = 16 (bias_dac to be swapped in).
+.param iu=20n nc=16
+Vdd vdd 0 {vdd}
+Vcm vcm 0 {vdd/2}
+Iiv iv 0 {2*50*iu}
+Iit itune 0 {iu*(16+nc)}
+I1 t1 0 {iu*(16+nc)}
+I2 t2 0 {iu*(16+nc)}
+I3 t3 0 {iu*(16+nc)}
+I4 t4 0 {iu*(16+nc)}
+I5 t5 0 {iu*(16+nc)}
+* input at vcm through the chop_out's 2 kOhm
+Rsp vcm vip 2k
+Rsn vcm vin 2k
+* --- lpf wiring (cells/lpf.spice) with the probes -----------------------------------------------
+XG1 vdd 0 vip vin n1p n1n vcm vtl t1 cm1l cmo1 gm_cell
+XG2 vdd 0 n1n n1p n1p n1n vcm vtl t2 cm1l cm1d gm_cell
+XG3 vdd 0 von vop n1p n1n vcm vtl t3 cm1l cmo3 gm_cell
+XG4 vdd 0 n1p n1n vop von vcm vtl t4 cm2l cm2d gm_cell
+XGM vdd 0 vrp vrn vsp vsn vcm vtl t5 cmml cmmd gm_cell
+XTA vdd 0 vcm iv itune vrp vrn vsp vsn vtd tune_amp
+XC1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=15
+XC1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=15
+XC2a vop von sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
+XC2b von vop sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
+XCM1p cm1d n1p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCM1n cm1d n1n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCM2p cm2d vop sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCM2n cm2d von sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCMMp cmmd vsp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCMMn cmmd vsn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+Cw_n1p n1p 0 50f
+Cw_n1n n1n 0 50f
+Cw_vt vtl 0 100f
+* the 10 pF-per-side load
+Clp vop 0 10p
+Cln von 0 10p
+* probes
+Vp1 cm1l cm1d dc 0 ac 0
+Ip1 0 cm1d dc 0 ac 0
+Vp2 cm2l cm2d dc 0 ac 0
+Ip2 0 cm2d dc 0 ac 0
+Vp3 cmml cmmd dc 0 ac 0
+Ip3 0 cmmd dc 0 ac 0
+Vp4 vtl vtd dc 0 ac 0
+Ip4 0 vtd dc 0 ac 0
+.control
+set num_threads=1
+op
+echo "vtune_v = $&v(vtd)"
+set pmmin = 360
+foreach k 1 2 3 4
+  if $k = 1
+    set dn = cm1d
+    set ln = cm1l
+    set nm = loop1
+    set p1 = ac1
+  end
+  if $k = 2
+    set dn = cm2d
+    set ln = cm2l
+    set nm = loop2
+    set p1 = ac3
+  end
+  if $k = 3
+    set dn = cmmd
+    set ln = cmml
+    set nm = loop3
+    set p1 = ac5
+  end
+  if $k = 4
+    set dn = vtd
+    set ln = vtl
+    set nm = loop4
+    set p1 = ac7
+  end
+  alter vp$k ac = 1
+  alter ip$k ac = 0
+  ac dec 20 1 100meg
+  let tv = -v($dn)/v($ln)
+  alter vp$k ac = 0
+  alter ip$k ac = 1
+  ac dec 20 1 100meg
+  let iff = -i(vp$k)
+  let ti = (1 - iff)/iff
+  let tvv = {$p1}.tv
+  let t = (tvv*ti - 1)/(tvv + ti + 2)
+  let tm = abs(t)
+  let ph = 180/pi*cph(t)
+  let t0 = tm[0]
+  meas ac fu when tm=1 fall=1
+  meas ac phu find ph when tm=1 fall=1
+  let pmk = 180 + phu
+  let t0db = db(t0)
+  echo "pm_deg_$nm = $&pmk"
+  echo "t0_db_$nm = $&t0db"
+  echo "fu_hz_$nm = $&fu"
+  if pmk < $pmmin
+    set pmmin = $&pmk
+  end
+  alter ip$k ac = 0
+end
+echo "pm_min_deg = $pmmin"
+.endc
+.end

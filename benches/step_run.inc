@@ -1,0 +1,19 @@
+* The step transient shared by the step and overload decks, which set drarm and the rest.
+* The chain settles from its operating point for 150 us, the arm steps at tstep = 150 us, and
+* the record runs 300 us past it. step_post.py reads step_out.txt and the printed dvoc_mv.
+.param tstep = 150u tedge = 1u duty = 0.5 chop = 1 code = 16
+Vdd vdd 0 {vdd}
+Vbr vbr 0 {vdd}
+.include benches/chain_fixture.inc
+Vtstep tstepn 0 {tstep}
+.options method=gear
+.save v(outp) v(outn) v(dvoc) v(tstepn)
+.control
+set num_threads=1
+tran 20n 450u 0 20n
+let dv = v(dvoc)[0] * 1e3
+echo "dvoc_mv = $&dv"
+let tstep_us = v(tstepn)[0] * 1e6
+echo "tstep_us = $&tstep_us"
+wrdata step_out.txt v(outp)-v(outn)
+.endc

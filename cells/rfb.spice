@@ -1,0 +1,90 @@
+* rfb - feedback network of the bridge_afe amplifier, res_high_po from one unit segment
+* Unit: w = 1.41 um, l = 44.90 um (about 10635 ohm at tt). Ratio by count:
+*   Rin = 2 series x 2 parallel units = 1 unit (4 units, 253 um^2: 3 sigma ratio mismatch ~0.4%)
+*   Rf  = 25 units in series + 2 units in parallel = 25.5 units (27 units, 1709 um^2)
+* Rf/Rin = 51/2 exactly by count; with 175 ohm bridge source and ~60 ohm chopper Ron the
+* chain gain is 25.5 * Rin/(Rin + 235) * (1 - s), s the chopper settling loss; the unit
+* length is set for s = 1.8% at tt (loop crossover 7.5 MHz, tau 21 ns, s = 4 f_chop tau):
+* 25.5 * 10635/10870 * 0.982 = 24.50. Trim the unit length if the measured s differs.
+* Cf (cap_mim_m3_1) across each Rf cancels the OTA input pole and Rf's own distributed lag
+* (the unit model puts half its substrate capacitance at each end, 27 segments in series).
+* b: substrate tie of the resistor bodies (vss).
+.subckt rfb b inp inn vgp vgn outp outn
+* ---- p side: Rin, 2 series x 2 parallel units
+XRIp1 inp rip1 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRIp2 rip1 vgp b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRIp3 inp rip2 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRIp4 rip2 vgp b sky130_fd_pr__res_high_po w=1.41 l=44.90
+* ---- p side: Rf, 25 units in series then 2 in parallel
+XRFp01 vgp rfp1 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp02 rfp1 rfp2 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp03 rfp2 rfp3 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp04 rfp3 rfp4 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp05 rfp4 rfp5 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp06 rfp5 rfp6 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp07 rfp6 rfp7 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp08 rfp7 rfp8 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp09 rfp8 rfp9 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp10 rfp9 rfp10 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp11 rfp10 rfp11 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp12 rfp11 rfp12 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp13 rfp12 rfp13 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp14 rfp13 rfp14 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp15 rfp14 rfp15 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp16 rfp15 rfp16 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp17 rfp16 rfp17 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp18 rfp17 rfp18 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp19 rfp18 rfp19 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp20 rfp19 rfp20 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp21 rfp20 rfp21 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp22 rfp21 rfp22 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp23 rfp22 rfp23 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp24 rfp23 rfp24 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp25 rfp24 rfp25 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp26 rfp25 outp b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp27 rfp25 outp b sky130_fd_pr__res_high_po w=1.41 l=44.90
+* Cf = 40 fF: cancels the pole of Rin + source with the OTA input capacitance and Rf's
+* distributed lag; 32/40/50/72 fF tried in the stb bench: 50 fF and more lift the DM loop
+* gain above the crossover to about 0 dB at ss_cold, 32 fF costs ~10 deg of DM margin
+XCFp vgp outp sky130_fd_pr__cap_mim_m3_1 w=4.50 l=4.50
+* ---- n side: Rin, 2 series x 2 parallel units
+XRIn1 inn rin1 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRIn2 rin1 vgn b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRIn3 inn rin2 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRIn4 rin2 vgn b sky130_fd_pr__res_high_po w=1.41 l=44.90
+* ---- n side: Rf, 25 units in series then 2 in parallel
+XRFn01 vgn rfn1 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn02 rfn1 rfn2 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn03 rfn2 rfn3 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn04 rfn3 rfn4 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn05 rfn4 rfn5 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn06 rfn5 rfn6 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn07 rfn6 rfn7 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn08 rfn7 rfn8 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn09 rfn8 rfn9 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn10 rfn9 rfn10 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn11 rfn10 rfn11 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn12 rfn11 rfn12 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn13 rfn12 rfn13 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn14 rfn13 rfn14 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn15 rfn14 rfn15 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn16 rfn15 rfn16 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn17 rfn16 rfn17 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn18 rfn17 rfn18 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn19 rfn18 rfn19 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn20 rfn19 rfn20 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn21 rfn20 rfn21 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn22 rfn21 rfn22 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn23 rfn22 rfn23 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn24 rfn23 rfn24 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn25 rfn24 rfn25 b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn26 rfn25 outn b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn27 rfn25 outn b sky130_fd_pr__res_high_po w=1.41 l=44.90
+* Cf = 40 fF: cancels the pole of Rin + source with the OTA input capacitance and Rf's
+* distributed lag; 32/40/50/72 fF tried in the stb bench: 50 fF and more lift the DM loop
+* gain above the crossover to about 0 dB at ss_cold, 32 fF costs ~10 deg of DM margin
+XCFn vgn outn sky130_fd_pr__cap_mim_m3_1 w=4.50 l=4.50
+* wire load estimates (virtual grounds and the Cf/Rf ends)
+Cw_vgp vgp b 5f
+Cw_vgn vgn b 5f
+.ends rfb

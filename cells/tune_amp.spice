@@ -1,0 +1,71 @@
+* tune_amp: master-slave tuning loop of the Gm-C filter
+*
+* Makes vrp - vrn = Vref = iv * R_v (res_high_po, about vcm) for the master gm_cell's inputs,
+* injects I(N) against the master's output current at vsp (sink) and vsn (source), and drives
+* vtune from vsn - vsp, so that at balance the master's G * Vref = I(N), G = I(N) / (iv * R_v).
+*
+* Ports: vdd vss vcm iv itune vrp vrn vsp vsn vtune
+*   iv    : bias_dac sinks 2 uA from this pin; it is the current through R_v (vrp -> vrn -> iv).
+*   itune : bias_dac sinks I(N) from this pin (diode-connected PMOS here).
+*   vsp, vsn : the master's vop, von (the master drives +G*Vref into vop).
+* Loops: (1) Vref level: a 5-transistor OTA compares the midpoint of R_v with vcm and drives the
+* PMOS that feeds vrp (Miller-compensated, two stages); (2) tuning: R_L across vsp-vsn turns
+* the error current into a voltage, a 5-transistor OTA integrates it on C_c at vtune.
+* Start-up: vtune low gives G ~ 0, vsp is pulled low by the I(N) sink, vsn high, and the OTA
+* drives vtune up; vtune high drives it down: no rest at a rail.
+.subckt tune_amp vdd vss vcm iv itune vrp vrn vsp vsn vtune
+
+* --- I(N) references -------------------------------------------------------------------------
+* pin diode at itune, 2 unit devices (PMOS-lvt W=1 L=4, the gm_cell unit)
+XPI   itune itune vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+* I(N) sourced into vsn (2 units); vsn sits at vcm, Vsd ~ 0.8 V
+XPSa  vsn   itune vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSb  vsn   itune vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* I(N) copy into the NMOS reference diode (2 units of NMOS W=2 L=4)
+XPN   nr    itune vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XND   nr    nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+* I(N) sunk from vsp (2 units)
+XNSa  vsp   nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNSb  vsp   nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* --- Vref: R_v in two halves about the midpoint vm ---------------------------------------------
+* res_high_po w=0.69 (matched halves): 2 x 101 um ~ 2 x 48.5 kOhm, R_v ~ 97 kOhm, Vref ~ 194 mV
+XRVA vrp vm vss sky130_fd_pr__res_high_po w=0.69 l=101
+XRVB vm vrn vss sky130_fd_pr__res_high_po w=0.69 l=101
+* short tail segment from vrn to the DAC sink pin, so that vrn and iv are distinct ports
+XRX vrn iv vss sky130_fd_pr__res_high_po w=0.69 l=3
+* PMOS feeding vrp with iv (gate from the level OTA); 6 units in parallel at 2 uA
+XMT   vrp   gd    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
+* level OTA: NMOS-lvt pair (vm on the diode side: vm up -> gd up -> less current into vrp)
+XA1   da    vm    ta   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA2   gd    vcm   ta   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAL1  da    da    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XAL2  gd    da    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* its tail, I(N)
+XAT   ta    nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+* Miller compensation of the level loop (gd -> vrp), MIM 0.5 pF
+XCM gd vrp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* --- tuning OTA: vtune = A (vsn - vsp) -----------------------------------------------------------
+* R_L across the master's outputs: 500 kOhm (1 MOhm left 57 deg at ss_cold, N = 31): the error
+* current I(N) - G*Vref over it; its pole with the master's output capacitance is the second one
+XRL1 vsp rlm vss sky130_fd_pr__res_high_po w=0.35 l=270
+XRL2 rlm vsn vss sky130_fd_pr__res_high_po w=0.35 l=270
+* NMOS-lvt pair, vsn on the diode side (non-inverting), L = 2 for gain
+XB1   db    vsn   tb   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2   vtune vsp   tb   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL1  db    db    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBL2  vtune db    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* its tail, I(N)/2 (one NMOS unit): gm ~ 10 uS at N = 16
+XBT   tb    nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* integrating capacitor at vtune: NMOS gate capacitor (vtune >= 0.9 V keeps it inverted),
+* about 10 pF (1200 um^2): sets the loop's dominant pole; 5 pF left 49 deg at ss_cold
+XCC vss vtune vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12
+
+* wire load estimate
+Cw_vt vtune vss 30f
+* wire load estimate
+Cw_sp vsp vss 10f
+* wire load estimate
+Cw_sn vsn vss 10f
+.ends tune_amp

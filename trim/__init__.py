@@ -1,0 +1,1 @@
+"""Production trim of the anti-alias corner: measure, search, run."""

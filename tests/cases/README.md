@@ -1,0 +1,1 @@
+Inputs that the tests write at run time (records, decks); not committed.
