@@ -32,7 +32,10 @@ Ren ens chop_en 1k
 
 .include benches/ref_trim.inc
 
-* The IP, and the next stage's load: 10 pF per output.
+* The IP (its parents pulled in here; signoff supplies the leaf cells), and the next stage's
+* load: 10 pF per output.
+.include cells/lpf.spice
+.include cells/bridge_afe.spice
 Xdut vdd 0 inp inn outp outn clk clkb chop_en iref trim4 trim3 trim2 trim1 trim0 bridge_afe
 Clp outp 0 10p
 Cln outn 0 10p

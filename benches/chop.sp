@@ -3,6 +3,9 @@
 * Not a sign-off bench. Cells and models come from the caller (signoff or a wrapper that
 * includes a corner header, cells/chop_in.spice and cells/chop_out.spice before this deck).
 * clk, clkb: 200 kHz complementary, 2 ns edges, each through 1 kOhm into each instance.
+* clk rises at 1 us: phase A 1-3.5 us, B 3.5-6 us, A again from 6 us; the run ends at 6.4 us.
+* Time step held at 0.1 ns: chop_out's edges come ~17 ns after the sources' breakpoints, and
+* coarser steps stepped over them (edges read 1-2 ns off).
 *
 * xr1 (chop_in) and xr2 (chop_out): outputs forced to vcm +- 1 mV, inputs at vcm: Ron per gate
 *   from the output-source currents, mid-phase A (2.5 us) and mid-phase B (5 us); for chop_out

@@ -1,42 +1,29 @@
-* lpf_ac: block bench of the Gm-C filter, .ac response: H(0), fc, Q at code nc
+* lpf_ac: block bench of the Gm-C filter, .ac response: H(0), fc, Q at code N
 * Not a sign-off bench. Run from the project root: ngspice -b benches/lpf_ac.sp
-* (corner: edit the header line; code: .param nc). Bias currents are ideal bench sinks,
-* I(N) = 20 nA (16 + N), iv = 2 uA; the input comes through chop_out's 2 kOhm; 10 pF per output.
+* (corner: edit the header line; code: .param code). lpf with bias_dac, iref and the trim word
+* from benches/lpf_fixture.inc; the input comes through chop_out's 2 kOhm; 10 pF per output.
 .include build/hdr/tt.spice
 .include cells/gm_cell.spice
 .include cells/tune_amp.spice
+.include cells/bias_dac.spice
 .include cells/lpf.spice
-.param iu=20n nc=16
+.param code = 16 rsrc = 2k
 Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iiv iv 0 {100*iu}
-Iit itune 0 {iu*(16+nc)}
-I1 t1 0 {iu*(16+nc)}
-I2 t2 0 {iu*(16+nc)}
-I3 t3 0 {iu*(16+nc)}
-I4 t4 0 {iu*(16+nc)}
-I5 t5 0 {iu*(16+nc)}
-Vi vid 0 0 ac 1
-Ep ip vcm vid 0 0.5
-En in vcm vid 0 -0.5
-Rsp ip vip 2k
-Rsn in vin 2k
-XL vdd 0 vip vin vop von vcm itune t1 t2 t3 t4 t5 iv lpf
-Clp vop 0 10p
-Cln von 0 10p
+Vi vd 0 DC 0 AC 1
+.include benches/lpf_fixture.inc
 .control
 set num_threads=1
 op
-let vt = v(xl.vtune)
-let vref = 1000*(v(xl.vrp)-v(xl.vrn))
-let ocm = 1000*((v(vop)+v(von))/2-v(vcm))
+let vt = v(xlpf.vtune)
+let vref = 1000*(v(xlpf.vrp)-v(xlpf.vrn))
+let ocm = 1000*((v(outp)+v(outn))/2-v(vcm))
 let idd = -1e6*i(vdd)
 echo "vtune_v = $&vt"
 echo "vref_mv = $&vref"
 echo "out_cm_err_mv = $&ocm"
 echo "idd_ua = $&idd"
 ac dec 100 10 1meg
-let h = v(vop)-v(von)
+let h = v(outp)-v(outn)
 let hm = abs(h)
 let ph = 180/pi*cph(h)
 let hn = hm/hm[0]

@@ -12,7 +12,8 @@ Vsq vd vd1 PULSE(-0.128 0.128 0 2n 2n 2.498u 5u)
 .control
 set num_threads=1
 tran 20n 400u 0 20n
-meas tran vo avg v(outp)-v(outn) from=300u to=400u
+let vdo = v(outp) - v(outn)
+meas tran vo avg vdo from=300u to=400u
 let err = (vo / 0.245 - 1) * 100
 echo "h_fs_err_pct = $&err"
 .endc

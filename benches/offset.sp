@@ -12,10 +12,12 @@ Vbr vbr 0 {vdd}
 .save v(xdut.cop) v(xdut.con) v(outp) v(outn)
 .control
 set num_threads=1
-tran 20n 150u 0 20n
+tran 100n 80u 0 100n
 * lpf takes chop_out's outputs crossed: its input is con - cop
-meas tran vdemod avg v(xdut.con)-v(xdut.cop) from=20u to=150u
-meas tran vout avg v(outp)-v(outn) from=100u to=150u
+let vdm = v(xdut.con) - v(xdut.cop)
+let vdo = v(outp) - v(outn)
+meas tran vdemod avg vdm from=20u to=80u
+meas tran vout avg vdo from=60u to=80u
 let vos = vdemod / 24.5 * 1e6
 let vosc = vout / 24.5 * 1e6
 echo "vos_uv = $&vos"

@@ -8,15 +8,16 @@ bridge_afe ota_ol: ota_fc block bench - loaded DC gain, output swing, input nois
 *    at vcm as the bridge holds it in the chain (the DC loop feeds back the output DM only),
 *    inputs AC-grounded through 1 F: input offset = vop - von at DC (mismatch runs),
 *    input-referred noise by .noise against the source in series with vip.
-* ibias: ideal 10 uA sinks (bias_dac's ibias_ota); vcm: vdd/2.
+* ibias: ideal PTAT sinks, 10 uA at 300.15 K as bias_dac's ibias_ota (7.8 uA at -40 C,
+* 12.6 uA at 105 C); vcm: vdd/2.
 
 * separate supplies so that each copy's current reads alone
 vdd vdd 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vcm vcm 0 {vdd/2}
 vbr br 0 {vdd/2}
-ib1 ib1 0 10u
-ib2 ib2 0 10u
+Bib1 ib1 0 I = 10u*(temper + 273.15)/300.15
+Bib2 ib2 0 I = 10u*(temper + 273.15)/300.15
 
 * ---- 1) chain-loaded copy
 vdm vd 0 dc 0 ac 1

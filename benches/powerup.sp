@@ -16,11 +16,14 @@ Vbr vbr 0 DC {vdd} PWL(0 0 10u {vdd})
 .save v(vdd) i(Vdd) v(xdut.aop) v(xdut.aon) v(outp) v(outn) v(xdut.xlpf.n1p) v(xdut.xlpf.n1n) v(xdut.xlpf.vtune)
 .control
 set num_threads=1
-tran 20n 200u 0 20n uic
+tran 100n 200u 0 100n uic
 meas tran iavg avg i(Vdd) from=150u to=200u
-meas tran cm_ota avg (v(xdut.aop)+v(xdut.aon))/2 from=150u to=200u
-meas tran cm_n1 avg (v(xdut.xlpf.n1p)+v(xdut.xlpf.n1n))/2 from=150u to=200u
-meas tran cm_out avg (v(outp)+v(outn))/2 from=150u to=200u
+let cmo = (v(xdut.aop) + v(xdut.aon))/2
+let cm1 = (v(xdut.xlpf.n1p) + v(xdut.xlpf.n1n))/2
+let cmf = (v(outp) + v(outn))/2
+meas tran cm_ota avg cmo from=150u to=200u
+meas tran cm_n1 avg cm1 from=150u to=200u
+meas tran cm_out avg cmf from=150u to=200u
 meas tran vt_tran avg v(xdut.xlpf.vtune) from=190u to=200u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let e1 = abs(cm_ota - half)

@@ -10,9 +10,10 @@ Vbr vbr 0 {vdd}
 .save v(outp) v(outn)
 .control
 set num_threads=1
-tran 20n 300u 0 20n
-meas tran vmax max v(outp)-v(outn) from=250u to=300u
-meas tran vmin min v(outp)-v(outn) from=250u to=300u
+tran 100n 200u 0 100n
+let vdo = v(outp) - v(outn)
+meas tran vmax max vdo from=150u to=200u
+meas tran vmin min vdo from=150u to=200u
 let pp = (vmax - vmin) * 1e3
 echo "ripple_mvpp = $&pp"
 .endc

@@ -2,7 +2,8 @@ bridge_afe stb: ota_fc closed by rfb as in the chain, DM and CM loop gain
 * The amplifier as in the chain, chop_in and chop_out in phase A: the bridge's 175 ohm a side
 * plus ~60 ohm of chop_in Ron as 235 ohm from vdd/2, rfb, ota_fc wired inverting
 * (vgp -> vin, vgn -> vip, outp -> vop, outn -> von), each output loaded by 1 pF for chop_out
-* and the G1 gates. ibias: an ideal 10 uA sink (bias_dac's ibias_ota); vcm: vdd/2.
+* and the G1 gates. ibias: an ideal PTAT sink, 10 uA at 300.15 K (bias_dac's ibias_ota follows
+* its 1 uA PTAT iref: 7.8 uA at -40 C, 12.6 uA at 105 C); vcm: vdd/2.
 *
 * DM loop: Tian's method (Middlebrook's general voltage + current injection) at the OTA output
 * pins, injected antisymmetrically; the CMFB senses the pins on the OTA side of the break and
@@ -10,17 +11,18 @@ bridge_afe stb: ota_fc closed by rfb as in the chain, DM and CM loop gain
 *   Tv = -vx/vy with voltage injection, Ti = -ix/iy with current injection,
 *   T = (Tv Ti - 1)/(Tv + Ti + 2).
 * CM loop: the CMFB senses the output pins inside the cell, so no pin-level break cuts it.
-* Its reference input vcm enters the CMFB's two pairs exactly where the output CM does, with
-* the opposite sign, so the CM transfer from vcm is H = T/(1 + T) and T = H/(1 - H): the
-* return ratio injected at the CMFB reference. (Checked against Tian's method at an internal
-* break of a copy of the cell: same PM within 1 deg.)
+* Its reference input vcm reaches the CMFB pair through a copy of the output CM sense network,
+* so it enters exactly where the output CM does, with the opposite sign: the CM transfer from
+* vcm is H = T/(1 + T) and T = H/(1 - H), the return ratio injected at the CMFB reference.
+* Crossings are found in the control block (no measure prints a figure of its own); only
+* pm_dm_deg, pm_cm_deg and the two crossover frequencies are printed.
 
 vdd vdd 0 {vdd}
 * CMFB reference; ac stimulus for the CM run only
 vcm vcm 0 dc {vdd/2} ac {acm}
 * bridge common mode (the bridge is excited from the supply: vdd/2)
 vbr br 0 {vdd/2}
-ib ibias 0 10u
+Bib ibias 0 I = 10u*(temper + 273.15)/300.15
 .param adm=0 aim=0 acm=0
 
 * bridge source 175 ohm + chop_in Ron ~60 ohm, per side
@@ -66,16 +68,45 @@ let dm_db = db(tdm)
 let dm_ph = 180/pi*cph(tdm)
 let cm_db = db(tcm)
 let cm_ph = 180/pi*cph(tcm)
-meas ac ugf_dm when dm_db=0 fall=1
-meas ac ph_dm find dm_ph at=ugf_dm
-meas ac ugf_cm when cm_db=0 fall=1
-meas ac ph_cm find cm_ph at=ugf_cm
-let pm_dm = 180 + ph_dm
-let pm_cm = 180 + ph_cm
-let ugf_dm_mhz = ugf_dm/1e6
-let ugf_cm_mhz = ugf_cm/1e6
-echo "pm_dm_deg = $&pm_dm"
-echo "pm_cm_deg = $&pm_cm"
+* first 0 dB fall of each loop gain, interpolated in log f; phase interpolated the same way
+let lf = log10(frequency)
+let ndm = 0
+let ncm = 0
+let k = 1
+let np = length(lf)
+while k < np
+  if ndm = 0
+    if dm_db[k-1] > 0
+      if dm_db[k] <= 0
+        let w = dm_db[k-1]/(dm_db[k-1]-dm_db[k])
+        let ugf_dm_mhz = 10^(lf[k-1]+w*(lf[k]-lf[k-1]))/1e6
+        let pm_dm_deg = 180 + dm_ph[k-1] + w*(dm_ph[k]-dm_ph[k-1])
+        let ndm = 1
+      end
+    end
+  end
+  if ncm = 0
+    if cm_db[k-1] > 0
+      if cm_db[k] <= 0
+        let w = cm_db[k-1]/(cm_db[k-1]-cm_db[k])
+        let ugf_cm_mhz = 10^(lf[k-1]+w*(lf[k]-lf[k-1]))/1e6
+        let pm_cm_deg = 180 + cm_ph[k-1] + w*(cm_ph[k]-cm_ph[k-1])
+        let ncm = 1
+      end
+    end
+  end
+  let k = k + 1
+end
+if ndm = 0
+  echo "stb: DM loop gain has no 0 dB crossing"
+  quit 1
+end
+if ncm = 0
+  echo "stb: CM loop gain has no 0 dB crossing"
+  quit 1
+end
+echo "pm_dm_deg = $&pm_dm_deg"
+echo "pm_cm_deg = $&pm_cm_deg"
 echo "ugf_dm_mhz = $&ugf_dm_mhz"
 echo "ugf_cm_mhz = $&ugf_cm_mhz"
 .endc

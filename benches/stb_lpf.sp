@@ -5,18 +5,15 @@
 * between the loop's driving node d and its loaded node l, and a current Ip into d (ac in run 2).
 * Tv = -v(d)/v(l), Ti = (1 - i_f)/i_f with i_f = -i(Vp), T = (Tv Ti - 1)/(Tv + Ti + 2); the DC point
 * is untouched. Loops: node-1 CM (G2's sense -> loads of G1..G3), output CM (G4), master CM,
-* tuning (tune_amp's vtune -> the five cells). The Vref level loop inside tune_amp is not broken
-* here. Bias currents: ideal bench sinks at N = 16 (bias_dac to be swapped in).
-.param iu=20n nc=16
+* tuning (tune_amp's vtune -> the five cells' follower currents). The Vref level loop inside
+* tune_amp is not broken here. Bias: bias_dac from the bench's 1 uA PTAT iref and trim word
+* (benches/ref_trim.inc), code N = 16; its vcm feeds the cells and the input's common mode.
+.param code = 16
 Vdd vdd 0 {vdd}
-Vcm vcm 0 {vdd/2}
-Iiv iv 0 {2*50*iu}
-Iit itune 0 {iu*(16+nc)}
-I1 t1 0 {iu*(16+nc)}
-I2 t2 0 {iu*(16+nc)}
-I3 t3 0 {iu*(16+nc)}
-I4 t4 0 {iu*(16+nc)}
-I5 t5 0 {iu*(16+nc)}
+.include benches/ref_trim.inc
+Xdac vdd 0 iref trim4 trim3 trim2 trim1 trim0 itune t1 t2 t3 t4 t5 iv ibias_ota vcm bias_dac
+* ibias_ota feeds the OTA in the chain; a diode-connected PMOS stands in for its input here
+Xpota ibias_ota ibias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input at vcm through the chop_out's 2 kOhm
 Rsp vcm vip 2k
 Rsn vcm vin 2k
@@ -31,12 +28,12 @@ XC1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=15
 XC1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=15
 XC2a vop von sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
 XC2b von vop sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
-XCM1p cm1d n1p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCM1n cm1d n1n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCM2p cm2d vop sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCM2n cm2d von sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCMMp cmmd vsp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCMMn cmmd vsn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCM1p cm1d n1p sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCM1n cm1d n1n sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCM2p cm2d vop sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCM2n cm2d von sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCMMp cmmd vsp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCMMn cmmd vsn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 Cw_n1p n1p 0 50f
 Cw_n1n n1n 0 50f
 Cw_vt vtl 0 100f
@@ -99,6 +96,10 @@ foreach k 1 2 3 4
   meas ac fu when tm=1 fall=1
   meas ac phu find ph when tm=1 fall=1
   let pmk = 180 + phu
+  * cph unwraps: bring the margin back into (-180, 180]
+  if pmk > 180
+    let pmk = pmk - 360
+  end
   let t0db = db(t0)
   echo "pm_deg_$nm = $&pmk"
   echo "t0_db_$nm = $&t0db"

@@ -1,7 +1,8 @@
 * The step transient shared by the step and overload decks, which set drarm and the rest.
-* The chain settles from its operating point for 150 us, the arm steps at tstep = 150 us, and
-* the record runs 300 us past it. step_post.py reads step_out.txt and the printed dvoc_mv.
-.param tstep = 150u tedge = 1u duty = 0.5 chop = 1 code = 16
+* The chain settles from its operating point for 100 us, the arm steps at tstep = 100 us, and
+* the record runs 210 us past it, so that a chain not settled 200 us after the step fails.
+* step_post.py reads step_out.txt and the printed dvoc_mv and tstep_us.
+.param tstep = 100u tedge = 1u duty = 0.5 chop = 1 code = 16
 Vdd vdd 0 {vdd}
 Vbr vbr 0 {vdd}
 .include benches/chain_fixture.inc
@@ -10,7 +11,7 @@ Vtstep tstepn 0 {tstep}
 .save v(outp) v(outn) v(dvoc) v(tstepn)
 .control
 set num_threads=1
-tran 20n 450u 0 20n
+tran 100n 310u 0 100n
 let dv = v(dvoc)[0] * 1e3
 echo "dvoc_mv = $&dv"
 let tstep_us = v(tstepn)[0] * 1e6

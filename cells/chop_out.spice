@@ -3,23 +3,24 @@
 * Phase A (clk = 1 or en = 0): outp = inp, outn = inn; phase B (clkb = 1 and en = 1): crossed.
 * Same phase logic as chop_in (AOI21/NOR3 cross-coupled, break before make, each transition the
 * later of one clock's rise and the other's fall, so both phases last equally long).
-* Demodulation delay: clk and clkb each pass a matched res_high_po/MIM low-pass (tau_rc = 24 ns)
-* before the input inverters, so chop_out's edges trail chop_in's by about tau_rc*ln2 = 17 ns.
+* Demodulation delay: clk and clkb each pass a matched res_high_po/MIM low-pass (tau_rc ~ 16 ns)
+* before the input inverters, so chop_out's edges trail chop_in's by about 17 ns at tt (13 ns at
+* the fast corners, 27 ns at ss_cold: the input inverter's threshold and the RC move with corner).
 * With the OTA's settling tau ~ 25 ns the settling loss s = 4 f (td - tau + 2 tau e^(-td/tau))
 * falls from 4 f tau (td = 0) to 4 f tau ln2 at td = tau ln2, and its sensitivity to tau by the
 * same 0.69. Both clocks see the same delay, so the delay moves no phase edge against the other.
 .subckt chop_out vdd vss clk clkb en inp inn outp outn
 
 * ---- matched RC delay lines on clk and clkb ----
-* res_high_po w = 0.35 (narrowest drawable), l = 105: 325*105/0.35 + 2*1 kOhm heads ~ 99.5 kOhm
-* MIM 11 x 11 um: 242 fF; tau_rc = 24 ns
+* res_high_po w = 0.35 (narrowest drawable), l = 60: ~57 kOhm; MIM 11 x 11 um: 242 fF, plus
+* ~40 fF of inverter gate: tau_rc ~ 16 ns (l = 105 gave 28 ns of delay, past tau ln2)
 xrdk  clk  ckd  vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrdkb clkb ckbd vss sky130_fd_pr__res_high_po w=0.35 l=60
 xcdk  ckd  vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcdkb ckbd vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
-* ---- input inverters on the slow ramps: L = 1 um limits the crowbar current during the 20 ns
-*      ramp (~6 uA peak) and lowers threshold mismatch (timing sigma ~ tau_rc * dVt/0.9 V) ----
+* ---- input inverters on the slow ramps: L = 1 um limits the crowbar current during the ~20 ns
+*      ramp and lowers threshold mismatch (timing sigma ~ tau_rc * dVt/0.9 V) ----
 xick_n  ck_n1  ckd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xick_p  ck_n1  ckd  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xickb_n ckb_n1 ckbd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

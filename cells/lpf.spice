@@ -1,11 +1,12 @@
-* lpf: 2nd-order Butterworth Gm-C low-pass, fc = 10 kHz at N = 16 (tt, with 10 pF per output)
+* lpf: 2nd-order Butterworth Gm-C low-pass, fc ~ 10.7 kHz at N = 16 (tt, with 10 pF per output),
+* trimmed to 10 kHz near N = 14; fc(0) <= 7.3 kHz and fc(31) >= 11.9 kHz at every corner
 *
 * Two-integrator loop of four equal gm_cells on floating MIM capacitors:
 *   node 1 (n1p, n1n):  C1 dv1/dt = G (vin_d - v1 - vout)   G1 input, G2 damping, G3 feedback
 *   output (vop, von):  C2 dvout/dt = G v1                  G4
 *   H(s) = G^2 / (C1 C2 s^2 + G C2 s + G^2): H(0) = 1 - go/G, w0 = G/sqrt(C1 C2), Q = sqrt(C1/C2).
 * The inversions of G2 and G3 are made by crossing their inputs. A master gm_cell with tune_amp
-* sets vtune of all five so that G = I(N)/(iv R_v) (3.3 uS at N = 16).
+* sets vtune of all five so that G = I(N)/(iv R_v) (3.56 uS at N = 16).
 * Common mode (review R3): one sense per node. G2's sense holds node 1 (its cmo drives cm1, the
 * load gates of G1, G2 and G3); G1's and G3's senses are left on private nets. G4 holds the
 * output with its own sense (cm2); the master holds its outputs (cmm).
@@ -36,14 +37,14 @@ XC2a vop von sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
 XC2b von vop sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
 
 * Miller compensation of each common-mode loop: MIM from the sensing cell's cm node to both
-* outputs of its node (0.5 pF each, 16 x 16 um). For CM it splits the poles (the cm node becomes
-* dominant); for DM the cm node is a virtual ground and the pair adds 0.5 pF per side.
-XCM1p cm1 n1p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCM1n cm1 n1n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCM2p cm2 vop sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCM2n cm2 von sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCMMp cmm vsp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCMMn cmm vsn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* outputs of its node (1 pF each, 23 x 23 um). For CM it splits the poles (the cm node becomes
+* dominant); for DM the cm node is a virtual ground and the pair adds 1 pF per side.
+XCM1p cm1 n1p sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCM1n cm1 n1n sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCM2p cm2 vop sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCM2n cm2 von sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCMMp cmm vsp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCMMn cmm vsn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
 * wire load estimate
 Cw_n1p n1p vss 50f

@@ -2,7 +2,9 @@
 *
 * Makes vrp - vrn = Vref = iv * R_v (res_high_po, about vcm) for the master gm_cell's inputs,
 * injects I(N) against the master's output current at vsp (sink) and vsn (source), and drives
-* vtune from vsn - vsp, so that at balance the master's G * Vref = I(N), G = I(N) / (iv * R_v).
+* vtune from vsp - vsn, so that at balance the master's G * Vref = I(N), G = I(N) / (iv * R_v).
+* vtune is the gate of the PMOS sources of the five gm_cells' follower currents (lower vtune:
+* more current, larger triode gate drive, larger G).
 *
 * Ports: vdd vss vcm iv itune vrp vrn vsp vsn vtune
 *   iv    : bias_dac sinks 2 uA from this pin; it is the current through R_v (vrp -> vrn -> iv).
@@ -11,8 +13,9 @@
 * Loops: (1) Vref level: a 5-transistor OTA compares the midpoint of R_v with vcm and drives the
 * PMOS that feeds vrp (Miller-compensated, two stages); (2) tuning: R_L across vsp-vsn turns
 * the error current into a voltage, a 5-transistor OTA integrates it on C_c at vtune.
-* Start-up: vtune low gives G ~ 0, vsp is pulled low by the I(N) sink, vsn high, and the OTA
-* drives vtune up; vtune high drives it down: no rest at a rail.
+* Start-up: vtune high gives no follower current and G ~ 0, vsp is pulled low by the I(N) sink,
+* vsn high, and the OTA drives vtune down; vtune low gives G too large and drives it up: no rest
+* at a rail.
 .subckt tune_amp vdd vss vcm iv itune vrp vrn vsp vsn vtune
 
 * --- I(N) references -------------------------------------------------------------------------
@@ -29,9 +32,12 @@ XNSa  vsp   nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 XNSb  vsp   nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- Vref: R_v in two halves about the midpoint vm ---------------------------------------------
-* res_high_po w=0.69 (matched halves): 2 x 101 um ~ 2 x 48.5 kOhm, R_v ~ 97 kOhm, Vref ~ 194 mV
-XRVA vrp vm vss sky130_fd_pr__res_high_po w=0.69 l=101
-XRVB vm vrn vss sky130_fd_pr__res_high_po w=0.69 l=101
+* res_high_po w=0.69 (matched halves): 2 x 93.5 um ~ 2 x 45 kOhm, R_v ~ 90 kOhm, Vref ~ 178 mV:
+* G = 3.56 uS at N = 16, fc(16) ~ 10.75 kHz at tt, so that the code brackets 10 kHz at every
+* corner with margin (design review R1: ss_hot fc(31) ~ 11.8 kHz, ff_cold fc(0) ~ 7.2 kHz) and
+* tt trims near N = 14 (101 um put ss_hot fc(31) at 10.9 kHz)
+XRVA vrp vm vss sky130_fd_pr__res_high_po w=0.69 l=93.5
+XRVB vm vrn vss sky130_fd_pr__res_high_po w=0.69 l=93.5
 * short tail segment from vrn to the DAC sink pin, so that vrn and iv are distinct ports
 XRX vrn iv vss sky130_fd_pr__res_high_po w=0.69 l=3
 * PMOS feeding vrp with iv (gate from the level OTA); 6 units in parallel at 2 uA
@@ -46,21 +52,24 @@ XAT   ta    nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 * Miller compensation of the level loop (gd -> vrp), MIM 0.5 pF
 XCM gd vrp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* --- tuning OTA: vtune = A (vsn - vsp) -----------------------------------------------------------
-* R_L across the master's outputs: 500 kOhm (1 MOhm left 57 deg at ss_cold, N = 31): the error
-* current I(N) - G*Vref over it; its pole with the master's output capacitance is the second one
-XRL1 vsp rlm vss sky130_fd_pr__res_high_po w=0.35 l=270
-XRL2 rlm vsn vss sky130_fd_pr__res_high_po w=0.35 l=270
-* NMOS-lvt pair, vsn on the diode side (non-inverting), L = 2 for gain
-XB1   db    vsn   tb   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB2   vtune vsp   tb   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* --- tuning OTA: vtune = A (vsp - vsn) -----------------------------------------------------------
+* R_L across the master's outputs: 250 kOhm (1 MOhm left 57 deg at ss_cold, N = 31; 500 kOhm
+* 57 deg at ss_cold, N = 16, with the cells' follower pole): the error current I(N) - G*Vref
+* over it; its pole with the master's output capacitance is the second one
+XRL1 vsp rlm vss sky130_fd_pr__res_high_po w=0.35 l=135
+XRL2 rlm vsn vss sky130_fd_pr__res_high_po w=0.35 l=135
+* NMOS-lvt pair, vsp on the diode side: vtune = A (vsp - vsn). vtune is the gate of the cells'
+* follower-current PMOS sources, so vtune up -> less follower current -> smaller G. L = 2 for gain
+XB1   db    vsp   tb   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2   vtune vsn   tb   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBL1  db    db    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBL2  vtune db    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * its tail, I(N)/2 (one NMOS unit): gm ~ 10 uS at N = 16
 XBT   tb    nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* integrating capacitor at vtune: NMOS gate capacitor (vtune >= 0.9 V keeps it inverted),
-* about 10 pF (1200 um^2): sets the loop's dominant pole; 5 pF left 49 deg at ss_cold
-XCC vss vtune vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12
+* integrating capacitor at vtune: PMOS-lvt gate capacitor to vdd, inverted whenever the cells'
+* PMOS-lvt follower sources conduct (the same Vsg), and vtune then rides on vdd like the gates it
+* drives; about 10 pF (1200 um^2): the loop's dominant pole; 5 pF left 49 deg at ss_cold
+XCC vdd vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12
 
 * wire load estimate
 Cw_vt vtune vss 30f

@@ -52,7 +52,6 @@ def deck(code, temp, analysis, record):
     return f"""trim measurement: lpf with bias_dac, code {code}, {temp} C
 {header_without_temp(env('SIGNOFF_HEADER'))}
 .include {env('SIGNOFF_NETLIST')}
-.include cells/lpf.spice
 .temp {temp}
 .param vdd = {float(env('SIGNOFF_VDD'))} code = {code} rsrc = 1k
 Vdd vdd 0 {{vdd}}
