@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 Vdc vd 0 DC 0 AC 1
 .control
 set num_threads=1
-noise v(outp, outn) Vdc lin 1 1k 1k
+noise v(outp, outn) Vdc lin 2 1k 2k
 setplot noise1
 let vin = inoise_spectrum[0] * 1e9
 let vbr = vin / 24.5

@@ -40,9 +40,9 @@ let idd = -iavg * 1e6
 let cmerr = emax * 1e3
 echo "idd_ua = $&idd"
 echo "cm_err_mv = $&cmerr"
+set vt_after_ramp = $&vt_tran
 op
-let vt_op = v(xdut.xlpf.vtune)
-let vterr = abs(vt_tran - vt_op) * 1e3
+let vterr = abs($vt_after_ramp - v(xdut.xlpf.vtune)) * 1e3
 echo "vtune_err_mv = $&vterr"
 .endc
 .end

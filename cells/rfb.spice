@@ -1,13 +1,14 @@
 * rfb - feedback network of the bridge_afe amplifier, res_high_po from one unit segment
 * Unit: w = 1.41 um, l = 44.90 um (about 10635 ohm at tt). Ratio by count:
 *   Rin = 2 series x 2 parallel units = 1 unit (4 units, 253 um^2: 3 sigma ratio mismatch ~0.4%)
-*   Rf  = 25 units in series + 2 units in parallel = 25.5 units (27 units, 1709 um^2)
-* Rf/Rin = 51/2 exactly by count; with 175 ohm bridge source and ~60 ohm chopper Ron the
-* chain gain is 25.5 * Rin/(Rin + 235) * (1 - s), s the chopper settling loss; the unit
-* length is set for s = 1.8% at tt (loop crossover 7.5 MHz, tau 21 ns, s = 4 f_chop tau):
-* 25.5 * 10635/10870 * 0.982 = 24.50. Trim the unit length if the measured s differs.
+*   Rf  = 25 units in series + 4 units in parallel = 25.25 units (29 units, 1836 um^2)
+* Rf/Rin = 101/4 exactly by count. The chain gain is 25.25 * Rin/(Rin + 175 + Ron) * (1 - s)
+* * H(0): 175 ohm bridge source, chop_in's Ron (14 ohm at tt), s the chopper settling loss
+* (~1.8% at tt: loop crossover 7.5 MHz, tau 21 ns, s = 4 f_chop tau) and the filter's H(0).
+* The count was set from the chain: 51/2 gave 24.774 at tt (step bench), so 101/4 gives
+* 24.774 * 25.25/25.5 = 24.53.
 * Cf (cap_mim_m3_1) across each Rf cancels the OTA input pole and Rf's own distributed lag
-* (the unit model puts half its substrate capacitance at each end, 27 segments in series).
+* (the unit model puts half its substrate capacitance at each end, 29 units a side).
 * b: substrate tie of the resistor bodies (vss).
 .subckt rfb b inp inn vgp vgn outp outn
 * ---- p side: Rin, 2 series x 2 parallel units
@@ -15,7 +16,7 @@ XRIp1 inp rip1 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRIp2 rip1 vgp b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRIp3 inp rip2 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRIp4 rip2 vgp b sky130_fd_pr__res_high_po w=1.41 l=44.90
-* ---- p side: Rf, 25 units in series then 2 in parallel
+* ---- p side: Rf, 25 units in series then 4 in parallel
 XRFp01 vgp rfp1 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFp02 rfp1 rfp2 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFp03 rfp2 rfp3 b sky130_fd_pr__res_high_po w=1.41 l=44.90
@@ -43,6 +44,8 @@ XRFp24 rfp23 rfp24 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFp25 rfp24 rfp25 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFp26 rfp25 outp b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFp27 rfp25 outp b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp28 rfp25 outp b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFp29 rfp25 outp b sky130_fd_pr__res_high_po w=1.41 l=44.90
 * Cf = 40 fF: cancels the pole of Rin + source with the OTA input capacitance and Rf's
 * distributed lag; 32/40/50/72 fF tried in the stb bench: 50 fF and more lift the DM loop
 * gain above the crossover to about 0 dB at ss_cold, 32 fF costs ~10 deg of DM margin
@@ -52,7 +55,7 @@ XRIn1 inn rin1 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRIn2 rin1 vgn b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRIn3 inn rin2 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRIn4 rin2 vgn b sky130_fd_pr__res_high_po w=1.41 l=44.90
-* ---- n side: Rf, 25 units in series then 2 in parallel
+* ---- n side: Rf, 25 units in series then 4 in parallel
 XRFn01 vgn rfn1 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFn02 rfn1 rfn2 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFn03 rfn2 rfn3 b sky130_fd_pr__res_high_po w=1.41 l=44.90
@@ -80,6 +83,8 @@ XRFn24 rfn23 rfn24 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFn25 rfn24 rfn25 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFn26 rfn25 outn b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFn27 rfn25 outn b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn28 rfn25 outn b sky130_fd_pr__res_high_po w=1.41 l=44.90
+XRFn29 rfn25 outn b sky130_fd_pr__res_high_po w=1.41 l=44.90
 * Cf = 40 fF: cancels the pole of Rin + source with the OTA input capacitance and Rf's
 * distributed lag; 32/40/50/72 fF tried in the stb bench: 50 fF and more lift the DM loop
 * gain above the crossover to about 0 dB at ss_cold, 32 fF costs ~10 deg of DM margin

@@ -102,3 +102,24 @@ def test_wrong_column_count_fails():
 
 def test_threshold_is_minus_3db():
     assert 20 * math.log10(measure.THRESHOLD) == pytest.approx(-3.0103, abs=1e-4)
+
+
+def test_output_offset_gives_the_same_code():
+    """R6: a 20 mV output offset on every record leaves the trimmed code unchanged."""
+    from trim.search import search
+
+    def r_true(n):   # a Butterworth pair whose corner crosses 10 kHz between codes 13 and 14
+        fc = (16 + n) / (16 + 13.4)
+        return 1 / math.sqrt(1 + fc ** -4)
+
+    def by_records(offset):
+        def measure_code(n):
+            path = write(f"trim_code{n}_off{int(offset * 1e3)}.txt",
+                         *synth(r=r_true(n), offset=offset, n=20001))
+            return measure.measure_record(path)["r"]
+        return search(measure_code)
+
+    clean, _, count_clean = by_records(0.0)
+    shifted, _, count_shifted = by_records(0.020)
+    assert clean == shifted == 13
+    assert count_clean == count_shifted <= 6

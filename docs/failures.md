@@ -1,0 +1,59 @@
+# Design failures
+
+Each failure met while building bridge_afe: what failed, its cause, its fix. Figures are from
+plain ngspice block decks at the corner named, unless a `signoff sim` bench is named.
+
+## ota_fc and rfb
+
+| what failed | cause | fix |
+|---|---|---|
+| Stage-1 output at 0.35 V at ss_cold, NMOS cascode in triode | a regular-Vt PMOS second stage needs 1.27 V of Vsg at ss_cold | pfet_01v8_lvt second stage at L = 1, which centres the stage-1 output between the cascode limits |
+| Common-mode loop phase margin 50-56 deg at ff_cold | too much CM loop gain and the mirror pole | Rz raised to 5-7 k (left-half-plane zero), smaller CMFB share |
+| Differential loop gain back at 0 dB above crossover at ss_cold (second crossing) | too much Rz with Cf, which raises the feedback factor at high frequency | Rz 5.3 k, Cf 40 fF instead of 50-72 fF |
+| Output common mode 40-90 mV off at the corners | mirror ratios set by fingers of different width; Vds differences in the references | ratios as counts of identical units; low-voltage cascodes on the references and the tail |
+| Input noise 18.5 nV/rtHz at 200 kHz | flicker noise of the NMOS folding sinks | L = 4 units each over its own 15 k degeneration; tail raised to 120 uA (9.0 nV/rtHz) |
+| Open-loop bench latched with both outputs at vdd | the unity-feedback test loop made the input common mode follow the outputs | feed back the differential output only; hold the input common mode at vcm, as the bridge does |
+| Output common mode with mismatch: sigma 39 mV, worst +86 mV (8 seeds, tt) | about 0.9 uA of stage-1 current error over only 16 uS of CMFB transconductance; small 10 uA references mirrored 12 times | resistive CM sense (1 MOhm a side) into one undegenerated PMOS-lvt pair (75 uS a side), larger references (6 units at 60 uA): sigma 3.3 mV, worst 5.4 mV |
+| BSIM4 "Pclm negative" on a w=7 nf=7 l=4 NMOS; w=8 nf=8 gave 9.4x the current of w=1 | the kit's model bins | separate w=4 l=4 unit instances |
+| CM error -7.3 mV at ss_cold | the L = 1 CMFB pair's Vsg of 0.71 V pushed its tail into triode | CMFB pair L = 0.5, W = 120 (0.2 V left on the tail) |
+| No operating point at ff_cold, outputs at a rail; the first cut stayed at zero current after a supply ramp | the PMOS cascode bias and the NMOS reference biased each other and could rest at zero current | an uncascoded 10 uA branch of its own for the cascode bias |
+| Offset sigma 1.54 mV with 4 input instances a side (8 seeds) | the input pair is nearly all of the offset | 5 instances a side (1.39 mV over 8 seeds, 1.25 mV over 40) |
+
+## chop_in, chop_out, bias_dac
+
+| what failed | cause | fix |
+|---|---|---|
+| The two phases overlapped (both on at vdd/2) | the phase logic sensed one gate line of the other phase; NMOS and PMOS line edges cross at different times | sense both lines (NAND of both), thresholds skewed toward the off rail |
+| chop_out phase asymmetry 1.7-2.2 ns at ss_cold and ff_hot | the delaying RC ramp was restored by only three inverters, so slow edges met gates of different thresholds | five inverters after the RC (< 0.05 ns) |
+| Chopper bench timing 1-2 ns wrong | a 2 ns maximum step let ngspice step over internal edges | 0.1 ns maximum step and reltol 1e-4 in that bench |
+| chop_out Ron 2.8 kOhm at ss_cold mid-rail with 4/8 um gates | both halves weak at 0.81 V | 8/12 um gates (1.27 kOhm) |
+| chop_out delay 28 ns at tt (aim about 17 ns) | RC of l = 105 um plus the inverter's gate | l = 60 um |
+| bias_dac I(16) 10% high, summing node at 0.72 V | a regular-Vt PMOS divide-by-10 mirror (|Vt| near 1 V) left its L = 2 output at another Vds | lvt PMOS at L = 8; a +4 to 6% scale error remains, absorbed by the trim |
+
+## gm_cell, tune_amp, lpf
+
+| what failed | cause | fix |
+|---|---|---|
+| A 1:16 PMOS mirror gave about 1:3 | narrow-width Vt shift between W = 0.5 and W = 8 devices | one unit width per device type, ratios by count |
+| Tail ratio 15% high with one nf = 8 instance against an nf = 1 reference | the model bins by total W | separate unit instances |
+| G/go 39 dB (need >= 50) | DIBL in the W = 30, L = 2 NMOS-lvt input device | self-cascoded input pair, L = 2 cascodes (54.6 dB; 59 dB after the second pass) |
+| Node-1 and master CM loops oscillating (10 and 2 deg) | floating capacitors give the CM loops no capacitance | Miller MIMs from each sensing node's cm line to both outputs of its node |
+| Tuning loop 49 deg at ss_cold N = 16 | second pole at vsp/vsn close to crossover | larger integrating capacitor, R_L halved |
+| Vref = 0 | the iv port was never joined to R_v inside the cell | a res_high_po segment from vrn to iv |
+| H(0) 0.973 (ss_cold, N = 0) to 0.9996: G moved 0.28-0.9 %/mV with the input common mode | the triode gate was referred to ground while its channel sits at the input CM less Vgs, so G1 (input at the OTA's CM) and G3 (input at the filter output's CM) differed by the CMFB errors | the triode gate now follows the pair's own source CM: poly divider to a PMOS-lvt follower, triode body at the source CM in a deep-n-well p-well (<= 0.06 %/mV) |
+| fc ratio fc(0)/fc(16) compressed to 0.541 | a midpoint taken between two triode halves sags by vd^2/8Vov | a linear poly divider for the source CM |
+| Cascodes at 0.15 V at ss_hot | body effect and a narrow bias diode that did not track | body at source, stacked 1/10 + 1/10 bias diode |
+| CM loop margin 45-52 deg | a wide cascode's pole inside the loop | 16/2 cascode |
+| Tuning loop 35 deg at ss_cold | the follower pole at the triode gate | follower 4/10, R_L 250 kOhm (78 deg) |
+| stb_lpf printed a 408 deg margin | phase unwrap in the bench | margin folded into +-180 deg |
+| fc(31) = 10.89 kHz at ss_hot, below the 11 kHz that the trim range needs (R1) | nominal corner at exactly 10 kHz at N = 16 | R_v shortened: G = 3.56 uS at N = 16 (worst fc(31) 11.68 kHz, worst fc(0) 8.15 kHz) |
+| Open: H(0) 0.9958 at ss_hot N = 31 with bias_dac (budget 1 +- 0.3%) | PTAT I(N) 27% above the ideal sweep's value: cascodes at 0.28 V against 0.18 V Vdsat, the lower input device in triode | open; rebalance the cascode bias for the hot current density |
+| Open: no DC solution of lpf with bias_dac at ss_cold N = 16 in a block deck; ngspice's fallback lands 147 mV off | not found yet (a second equilibrium of a CM loop is possible) | open; the power-up transient at that corner settles right |
+
+## Benches and the chain
+
+| what failed | cause | fix |
+|---|---|---|
+| The chain's step gain read 23.91 with a 20 ns maximum step and 24.77 with 100 ns (reltol 1e-3, an ideal stand-in bias) | not found; with the real bias_dac, 20 ns and 100 ns both give 24.774 at reltol 1e-3 and 24.789 at 1e-4 | benches keep gear integration and a 100 ns maximum step; the figure was compared at four settings (24.747 to 24.789) |
+| Chain decks could not find bridge_afe under signoff | signoff supplies only the listed leaf cells | the fixtures .include the parents (cells/lpf.spice, cells/bridge_afe.spice) |
+| offset bench measured nothing | ngspice's meas takes a vector, not an expression of two nodes | a `let` vector first, then meas |
