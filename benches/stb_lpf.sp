@@ -52,31 +52,30 @@ Ip4 0 vtd dc 0 ac 0
 .control
 set num_threads=1
 op
-echo "vtune_v = $&v(vtd)"
 set pmmin = 360
 foreach k 1 2 3 4
   if $k = 1
     set dn = cm1d
     set ln = cm1l
-    set nm = loop1
+    set nm = pm_cm1_deg
     set p1 = ac1
   end
   if $k = 2
     set dn = cm2d
     set ln = cm2l
-    set nm = loop2
+    set nm = pm_cm2_deg
     set p1 = ac3
   end
   if $k = 3
     set dn = cmmd
     set ln = cmml
-    set nm = loop3
+    set nm = pm_cmm_deg
     set p1 = ac5
   end
   if $k = 4
     set dn = vtd
     set ln = vtl
-    set nm = loop4
+    set nm = pm_tune_deg
     set p1 = ac7
   end
   alter vp$k ac = 1
@@ -90,20 +89,20 @@ foreach k 1 2 3 4
   let ti = (1 - iff)/iff
   let tvv = {$p1}.tv
   let t = (tvv*ti - 1)/(tvv + ti + 2)
-  let tm = abs(t)
+  let tdb = db(t)
   let ph = 180/pi*cph(t)
-  let t0 = tm[0]
-  meas ac fu when tm=1 fall=1
-  meas ac phu find ph when tm=1 fall=1
-  let pmk = 180 + phu
+  * unity crossing: the loops fall through 0 dB once, so the points above it come first;
+  * the phase there is interpolated in dB between the two points either side (no meas:
+  * the bench prints only the margins)
+  let above = tdb gt 0
+  let ku = mean(above)*length(above)
+  let ka = ku - 1
+  let pmk = 180 + ph[ka] + (ph[ku] - ph[ka])*(0 - tdb[ka])/(tdb[ku] - tdb[ka])
   * cph unwraps: bring the margin back into (-180, 180]
   if pmk > 180
     let pmk = pmk - 360
   end
-  let t0db = db(t0)
-  echo "pm_deg_$nm = $&pmk"
-  echo "t0_db_$nm = $&t0db"
-  echo "fu_hz_$nm = $&fu"
+  echo "$nm = $&pmk"
   if pmk < $pmmin
     set pmmin = $&pmk
   end

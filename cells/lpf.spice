@@ -6,7 +6,8 @@
 *   output (vop, von):  C2 dvout/dt = G v1                  G4
 *   H(s) = G^2 / (C1 C2 s^2 + G C2 s + G^2): H(0) = 1 - go/G, w0 = G/sqrt(C1 C2), Q = sqrt(C1/C2).
 * The inversions of G2 and G3 are made by crossing their inputs. A master gm_cell with tune_amp
-* sets vtune of all five so that G = I(N)/(iv R_v) (3.56 uS at N = 16).
+* sets vtune of all five so that G = (I(N)/2)/(iv R_v) (3.56 uS at N = 16; the master sees
+* Vref = iv R_v ~ 89 mV, where its large-signal G matches the slaves' small-signal G).
 * Common mode (review R3): one sense per node. G2's sense holds node 1 (its cmo drives cm1, the
 * load gates of G1, G2 and G3); G1's and G3's senses are left on private nets. G4 holds the
 * output with its own sense (cm2); the master holds its outputs (cmm).

@@ -1,8 +1,11 @@
 * tune_amp: master-slave tuning loop of the Gm-C filter
 *
-* Makes vrp - vrn = Vref = iv * R_v (res_high_po, about vcm) for the master gm_cell's inputs,
-* injects I(N) against the master's output current at vsp (sink) and vsn (source), and drives
-* vtune from vsp - vsn, so that at balance the master's G * Vref = I(N), G = I(N) / (iv * R_v).
+* Makes vrp - vrn = Vref = iv * R_v (res_high_po, about vcm; ~ 89 mV) for the master gm_cell's
+* inputs, injects I(N)/2 against the master's output current at vsp (sink) and vsn (source), and
+* drives vtune from vsp - vsn, so that at balance the master's G * Vref = I(N)/2,
+* G = (I(N)/2) / (iv * R_v). Half the current against half the resistor keeps G where it was and
+* keeps the master's signal small: its large-signal G must equal the slaves' small-signal G at
+* every temperature, and Vref, PTAT times R_v, spans 1.75x from -40 to 105 C.
 * vtune is the gate of the PMOS sources of the five gm_cells' follower currents (lower vtune:
 * more current, larger triode gate drive, larger G).
 *
@@ -13,7 +16,7 @@
 * Loops: (1) Vref level: a 5-transistor OTA compares the midpoint of R_v with vcm and drives the
 * PMOS that feeds vrp (Miller-compensated, two stages); (2) tuning: R_L across vsp-vsn turns
 * the error current into a voltage, a 5-transistor OTA integrates it on C_c at vtune.
-* Start-up: vtune high gives no follower current and G ~ 0, vsp is pulled low by the I(N) sink,
+* Start-up: vtune high gives no follower current and G ~ 0, vsp is pulled low by the I(N)/2 sink,
 * vsn high, and the OTA drives vtune down; vtune low gives G too large and drives it up: no rest
 * at a rail.
 .subckt tune_amp vdd vss vcm iv itune vrp vrn vsp vsn vtune
@@ -21,23 +24,23 @@
 * --- I(N) references -------------------------------------------------------------------------
 * pin diode at itune, 2 unit devices (PMOS-lvt W=1 L=4, the gm_cell unit)
 XPI   itune itune vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-* I(N) sourced into vsn (2 units); vsn sits at vcm, Vsd ~ 0.8 V
-XPSa  vsn   itune vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPSb  vsn   itune vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* I(N)/2 sourced into vsn (1 unit): half of I(N) against half of Vref, so that the master
+* works at Vref ~ 89 mV, where its large-signal G is within 0.3% of its small-signal G at every
+* corner (at 178 mV the cell's cubic term put it 0.3% over at -40 C and 2.5% over at 105 C, ss:
+* the slaves then ran 2.2% apart over temperature); vsn sits at vcm, Vsd ~ 0.8 V
+XPS   vsn   itune vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * I(N) copy into the NMOS reference diode (2 units of NMOS W=2 L=4)
 XPN   nr    itune vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 XND   nr    nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-* I(N) sunk from vsp (2 units)
-XNSa  vsp   nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNSb  vsp   nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* I(N)/2 sunk from vsp (1 unit)
+XNS   vsp   nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- Vref: R_v in two halves about the midpoint vm ---------------------------------------------
-* res_high_po w=0.69 (matched halves): 2 x 93.5 um ~ 2 x 45 kOhm, R_v ~ 90 kOhm, Vref ~ 178 mV:
-* G = 3.56 uS at N = 16, fc(16) ~ 10.75 kHz at tt, so that the code brackets 10 kHz at every
-* corner with margin (design review R1: ss_hot fc(31) ~ 11.8 kHz, ff_cold fc(0) ~ 7.2 kHz) and
-* tt trims near N = 14 (101 um put ss_hot fc(31) at 10.9 kHz)
-XRVA vrp vm vss sky130_fd_pr__res_high_po w=0.69 l=93.5
-XRVB vm vrn vss sky130_fd_pr__res_high_po w=0.69 l=93.5
+* res_high_po w=0.69 (matched halves): 2 x 46.75 um ~ 2 x 22 kOhm, R_v ~ 44 kOhm, Vref ~ 89 mV
+* at 2 uA with I(N)/2 injected: G = (I(N)/2)/(iv R_v) = 3.56 uS at N = 16 as before, fc(16) ~
+* 10.75 kHz at tt, so that the code brackets 10 kHz at every corner (design review R1)
+XRVA vrp vm vss sky130_fd_pr__res_high_po w=0.69 l=46.75
+XRVB vm vrn vss sky130_fd_pr__res_high_po w=0.69 l=46.75
 * short tail segment from vrn to the DAC sink pin, so that vrn and iv are distinct ports
 XRX vrn iv vss sky130_fd_pr__res_high_po w=0.69 l=3
 * PMOS feeding vrp with iv (gate from the level OTA); 6 units in parallel at 2 uA
@@ -59,13 +62,19 @@ XCM gd vrp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRL1 vsp rlm vss sky130_fd_pr__res_high_po w=0.35 l=135
 XRL2 rlm vsn vss sky130_fd_pr__res_high_po w=0.35 l=135
 * NMOS-lvt pair, vsp on the diode side: vtune = A (vsp - vsn). vtune is the gate of the cells'
-* follower-current PMOS sources, so vtune up -> less follower current -> smaller G. L = 2 for gain
-XB1   db    vsp   tb   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XB2   vtune vsn   tb   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL1  db    db    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBL2  vtune db    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* its tail, I(N)/2 (one NMOS unit): gm ~ 10 uS at N = 16
-XBT   tb    nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* follower-current PMOS sources, so vtune up -> less follower current -> smaller G.
+* L = 8 for gain (A ~ 140, twice the first cut's L = 2/4): the OTA's systematic offset,
+* (vtune - v(db))/A across R_L, is a current error of the master that moves with temperature
+* (the first cut's 1.8 mV at ss, -40 C was 1.3% of the master's current, 0.2% at 105 C).
+* Loads W/L 1/4 as in the first cut, L = 8: db sits 0.04-0.13 V under vtune (a 16/8 copy of the
+* cells' follower source tracked at 27 C but left 0.37 V at -40 C, and 1/16 0.4 V everywhere)
+XB1   db    vsp   tb   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB2   vtune vsn   tb   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBL1  db    db    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBL2  vtune db    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its tail, I(N) (two NMOS units): gm ~ 20 uS at N = 16, twice the first cut's, so that the loop's
+* crossover stays where it was with half the injected current and half of Vref
+XBT   tb    nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 * integrating capacitor at vtune: PMOS-lvt gate capacitor to vdd, inverted whenever the cells'
 * PMOS-lvt follower sources conduct (the same Vsg), and vtune then rides on vdd like the gates it
 * drives; about 10 pF (1200 um^2): the loop's dominant pole; 5 pF left 49 deg at ss_cold

@@ -48,6 +48,7 @@ plain ngspice block decks at the corner named, unless a `signoff sim` bench is n
 | stb_lpf printed a 408 deg margin | phase unwrap in the bench | margin folded into +-180 deg |
 | fc(31) = 10.89 kHz at ss_hot, below the 11 kHz that the trim range needs (R1) | nominal corner at exactly 10 kHz at N = 16 | R_v shortened: G = 3.56 uS at N = 16 (worst fc(31) 11.68 kHz, worst fc(0) 8.15 kHz) |
 | Open: H(0) 0.9958 at ss_hot N = 31 with bias_dac (budget 1 +- 0.3%) | PTAT I(N) 27% above the ideal sweep's value: cascodes at 0.28 V against 0.18 V Vdsat, the lower input device in triode | open; rebalance the cascode bias for the hot current density |
+| Open: the filter's noise referred to the bridge is 71.8 nV/rtHz at tt and 96.6 at ss_hot at 1 kHz (lpf_noise), against a 10 nV/rtHz budget (R8) | one gm_cell at tt (I(N) = 640 nA, G = 3.56 uS): input noise 924 nV/rtHz at 1 kHz (xi 183), 411 at 10 kHz (xi 36); at 1 kHz 89% of it is flicker of the 16 NMOS tail units (2/4 um), each split tail's gm is about 13 G and puts its noise straight into the output | open; a scratch study: larger units with res_high_po degeneration on tails and loads (same G) gives xi 11 at 1 kHz; with G and C doubled the filter reaches 11.7 nV/rtHz (tt) and 15.5 (ss_hot) at +26 uA; not yet in the cell |
 | Open: no DC solution of lpf with bias_dac at ss_cold N = 16 in a block deck; ngspice's fallback lands 147 mV off | not found yet (a second equilibrium of a CM loop is possible) | open; the power-up transient at that corner settles right |
 
 ## Benches and the chain
