@@ -30,10 +30,10 @@ XC2a vop von sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
 XC2b von vop sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
 XCM1p cm1d n1p sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XCM1n cm1d n1n sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCM2p cm2d vop sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCM2n cm2d von sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCMMp cmmd vsp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCMMn cmmd vsn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCM2p cm2d vop sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCM2n cm2d von sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCMMp cmmd vsp sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCMMn cmmd vsn sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 Cw_n1p n1p 0 50f
 Cw_n1n n1n 0 50f
 Cw_vt vtl 0 100f

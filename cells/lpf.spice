@@ -38,14 +38,18 @@ XC2a vop von sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
 XC2b von vop sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
 
 * Miller compensation of each common-mode loop: MIM from the sensing cell's cm node to both
-* outputs of its node (1 pF each, 23 x 23 um). For CM it splits the poles (the cm node becomes
-* dominant); for DM the cm node is a virtual ground and the pair adds 1 pF per side.
+* outputs of its node. For CM it splits the poles (the cm node becomes dominant); for DM the cm
+* node is a virtual ground and the pair adds its capacitance per side. Node 1: 1 pF each
+* (23 x 23 um). Output and master: 2.6 pF (36 x 36 um) and 4 pF (45 x 45 um) each: the cells'
+* degenerated loads (gm_cell, noise) carry about 2x less gm from cm2/cmm and 9x the gate area on it,
+* and at 1 pF those loops kept 44-57 deg (ff_hot, ss_hot); 4 pF on the master costs the tuning
+* loop 5 deg at ss_cold. The output's pair adds 1.3 pF differential to C2 (0.5 pF before: fc -0.5%).
 XCM1p cm1 n1p sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XCM1n cm1 n1n sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCM2p cm2 vop sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCM2n cm2 von sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCMMp cmm vsp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCMMn cmm vsn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCM2p cm2 vop sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCM2n cm2 von sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCMMp cmm vsp sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCMMn cmm vsn sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * wire load estimate
 Cw_n1p n1p vss 50f
