@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/bridge_afe.toml
 
-.PHONY: setup sim test pytest signoff overload lpf_h0 lpf_noise corners
+.PHONY: setup sim test pytest signoff overload lpf_h0 lpf_noise blocks
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -39,3 +39,9 @@ lpf_h0: setup     # R7: lpf H(0) at N = 0, 16, 31 at ss_hot and ff_cold
 lpf_noise: setup  # R8: lpf with bias_dac, noise referred to the bridge, at tt and ss_hot
 	$(SIM) lpf_noise --corner tt
 	$(SIM) lpf_noise --corner ss_hot
+
+blocks: setup     # block benches at typical: choppers, bias DAC, the OTA loaded by rfb, the filter
+	$(SIM) chop --corner tt
+	$(SIM) dac --corner tt
+	$(SIM) ota_ol --corner tt
+	$(SIM) lpf_ac --corner tt

@@ -1,7 +1,6 @@
 * chop -- block bench of chop_in and chop_out: on-resistance of each gate per phase, injected
 * charge per edge and its p/n mismatch, phase-edge timing, clock-buffer current.
-* Not a sign-off bench. Cells and models come from the caller (signoff or a wrapper that
-* includes a corner header, cells/chop_in.spice and cells/chop_out.spice before this deck).
+* No row reads it: `make blocks` runs it with signoff sim at tt, which supplies models and cells.
 * clk, clkb: 200 kHz complementary, 2 ns edges, each through 1 kOhm into each instance.
 * clk rises at 1 us: phase A 1-3.5 us, B 3.5-6 us, A again from 6 us; the run ends at 6.4 us.
 * Time step held at 0.1 ns: chop_out's edges come ~17 ns after the sources' breakpoints, and

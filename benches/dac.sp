@@ -1,6 +1,6 @@
 * dac -- block bench of bias_dac: every output against the code N = 0..31, monotonicity, step
-* size, compliance of the sinks, vcm, current. Not a sign-off bench. Cells and models come from
-* the caller (signoff or a wrapper that includes a corner header and cells/bias_dac.spice).
+* size, compliance of the sinks, vcm, current. No row reads it: `make blocks` runs it with
+* signoff sim at tt, which supplies models and cells.
 * iref: 1 uA PTAT sourced into the pin. trim4..trim0 through 1 kOhm from ideal logic levels.
 * Each output held at a realistic pin voltage by a source: itune and itail1..5 at 1.0 V (a PMOS
 * diode's drain), iv at 1.0 V, ibias_ota at 1.1 V.

@@ -6,14 +6,17 @@ powerup: start-up from zero supply and the IP's supply current (rows idd, startu
 *              bridge has its own source, Vbr)
 *   cm_err_mv  worst |common mode - vdd/2| of the OTA outputs, the filter's first node and
 *              the filter outputs, each averaged over the last ten periods
-*   vtune_err_mv  |vtune after the ramp - vtune at the solved operating point|: a tuning loop
-*              resting at a rail leaves every common mode right but the corner wrong
+*   tune_err_mv   |v(vsp) - v(vsn)| of the master, the tuning loop's own error: its error
+*              current I(N)/2 - G Vref across R_L (250 kOhm in tune_amp). In regulation it is the
+*              tuning OTA's residue, a few mV; a loop resting at a rail leaves the master's
+*              current far from I(N)/2 and reads at least I(0)/2 R_L = 40 mV. Every common mode
+*              can be right while the loop rests at a rail, so cm_err_mv alone would not see it.
 .param drarm = 0 tstep = 1 tedge = 1u duty = 0.5 chop = 1 code = 16
 Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
 Vbr vbr 0 DC {vdd} PWL(0 0 10u {vdd})
 .include benches/chain_fixture.inc
 .options method=gear
-.save v(vdd) i(Vdd) v(xdut.aop) v(xdut.aon) v(outp) v(outn) v(xdut.xlpf.n1p) v(xdut.xlpf.n1n) v(xdut.xlpf.vtune)
+.save v(vdd) i(Vdd) v(xdut.aop) v(xdut.aon) v(outp) v(outn) v(xdut.xlpf.n1p) v(xdut.xlpf.n1n) v(xdut.xlpf.vtune) v(xdut.xlpf.vsp) v(xdut.xlpf.vsn)
 .control
 set num_threads=1
 tran 100n 200u 0 100n uic
@@ -24,7 +27,9 @@ let cmf = (v(outp) + v(outn))/2
 meas tran cm_ota avg cmo from=150u to=200u
 meas tran cm_n1 avg cm1 from=150u to=200u
 meas tran cm_out avg cmf from=150u to=200u
-meas tran vt_tran avg v(xdut.xlpf.vtune) from=190u to=200u
+let terr = v(xdut.xlpf.vsp) - v(xdut.xlpf.vsn)
+meas tran terr_avg avg terr from=150u to=200u
+meas tran vt_tran avg v(xdut.xlpf.vtune) from=150u to=200u
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let e1 = abs(cm_ota - half)
 let e2 = abs(cm_n1 - half)
@@ -40,9 +45,7 @@ let idd = -iavg * 1e6
 let cmerr = emax * 1e3
 echo "idd_ua = $&idd"
 echo "cm_err_mv = $&cmerr"
-set vt_after_ramp = $&vt_tran
-op
-let vterr = abs($vt_after_ramp - v(xdut.xlpf.vtune)) * 1e3
-echo "vtune_err_mv = $&vterr"
+let tuneerr = abs(terr_avg) * 1e3
+echo "tune_err_mv = $&tuneerr"
 .endc
 .end

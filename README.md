@@ -23,7 +23,55 @@ offset trim: chopping keeps the residual input offset under 50 uV.
 
 ## Results
 
-RESULTS_TABLE
+From `bash .ci/run` (its `signoff run signoff/bridge_afe.toml`) on a clean clone of commit
+8f717c3, run on 2026-12-23 (build/signoff/bridge_afe/spec/table.md of that run). Every figure is
+**schematic**: no block is drawn yet and the real-number model is not built. Worst is over the
+five corners (tt; ss at 1.62 V, 105 and -40 C; ff at 1.98 V, 105 and -40 C), and over the
+mismatch samples where a row has them.
+
+| row | limit | worst | where | range over corners | source | status |
+|---|---|---|---|---|---|---|
+| gain from the bridge (V/V) | 23.765 to 25.235 | 24.438 | ss_cold | 24.438 to 24.533 | schematic | met |
+| input noise at 1 kHz, chopped estimate (nV/rtHz) | <= 30 | 25.07 | ss_hot | 17.23 to 25.07 | schematic | met |
+| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | 27.6 | ss_cold | -27.1 to 27.6 | schematic | met |
+| cutoff error after the 27 C trim, at 27, -40, 105 C (%) | <= 10 | 6.72 | ss | 5.08 to 6.72 | schematic | met |
+| trim measurements | <= 6 | 5 | all | 5 | schematic | met |
+| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 3.27 | ss_cold | | schematic | met |
+| OTA differential loop phase margin (deg) | >= 60 | 75.3 | ff_cold | 75.3 to 84.2 | schematic | met |
+| OTA common-mode loop phase margin (deg) | >= 60 | 71.2 | ff_cold | 71.2 to 76.5 | schematic | met |
+| supply current at tt, bridge excluded (uA) | <= 800 | 455.6 | tt | | schematic | met |
+| step settles within 5% of 24.5 x step, tt (us) | <= 200 | 42.4 | tt | | schematic | met |
+| step settles within 5%, every corner (us) | <= 200 | 57.3 | ss_hot | 30.7 to 57.3 | schematic | met |
+| filter loops' worst phase margin (deg) | >= 60 | 61.2 | ss_hot | 61.2 to 65.8 | schematic | met |
+| common-mode error after power-up from zero (mV) | <= 50 | 2.01 | ff_hot | 1.25 to 2.01 | schematic | met |
+| stretch: input noise at tt (nV/rtHz) | <= 22 | 20.81 | tt | | schematic | met |
+| model against transistors on gain (%) | <= 1.5 | | | | model | not built (pending) |
+| THD on the model, stretch (dBc) | <= -50 | | | | model | not built |
+| control logic bench, reset test, flow (violations, slack) | 0, 0, 0, >= 0 | | | | | not built (pending) |
+| own: OTA DC gain loaded by rfb (dB) | >= 86 | 89.5 | ss_hot | 89.5 to 103.3 | schematic | met |
+| own: filter noise referred to the bridge at 1 kHz (nV/rtHz) | <= 10 | 23.5 | ss_hot | 17.8 (tt) to 23.5 | schematic | missed (pending) |
+| own: tuning loop after power-up | see below | | | | schematic | redefined after this run |
+
+That run ended SIGNOFF FAIL: the project's row on the tuning loop after power-up compared vtune
+with a solved operating point, which did not converge at ss_cold and ff_cold (ngspice's transient
+fallback left vtune 1.1 and 1.9 V off while the power-up itself had settled), and a pending row
+(thd) had nothing failing under it. The row now reads the loop's own error, |v(vsp) - v(vsn)|
+(docs/failures.md); its figures are in docs/review.md (S2). The step response at tt
+(docs/plots/step_tt.png, drawn from the step bench's record by docs/plots/plot_step.py):
+
+![step at tt](docs/plots/step_tt.png)
+
+Beside the amplifier's noise, the filter's own noise referred to the bridge (design review R8,
+`make lpf_noise`): 17.8 nV/rtHz at tt and 23.5 at ss_hot, so the chain's input noise at 1 kHz
+is about 27 nV/rtHz at tt (root-sum-square with the amplifier's 20.8); the filter's budget is
+10 and stays open on signoff/pending.
+
+Times, measured on this 8-core machine: one chain transient at tt (`signoff sim
+signoff/bridge_afe.toml step --corner tt`, 310 us simulated) took 453 s with one other run beside
+it: 15 s for the operating point and about 16 ms for each of its 14,637 time points (594 MOS
+devices, 314 res_high_po). The whole `signoff run` of CI took 3,606 s (60 minutes). The aims, 2
+minutes and 30 minutes, are both missed; the clocked chain's transients (60 offset and 40 ripple
+samples) take most of it. On a 2-core machine CI would take several times as long.
 
 ## The two commands
 
