@@ -24,7 +24,8 @@ offset trim: chopping keeps the residual input offset under 50 uV.
 ## Results
 
 From `bash .ci/run` (its `signoff run signoff/bridge_afe.toml`) on a clean clone of commit
-8f717c3, run on 2026-12-23 (build/signoff/bridge_afe/spec/table.md of that run). Every figure is
+2c261b2, run on 2026-12-23 (build/signoff/bridge_afe/spec/table.md of that run), which ended
+SIGNOFF OPEN: every item that failed is on signoff/pending. Every figure is
 **schematic**: no block is drawn yet and the real-number model is not built. Worst is over the
 five corners (tt; ss at 1.62 V, 105 and -40 C; ff at 1.98 V, 105 and -40 C), and over the
 mismatch samples where a row has them.
@@ -50,13 +51,11 @@ mismatch samples where a row has them.
 | control logic bench, reset test, flow (violations, slack) | 0, 0, 0, >= 0 | | | | | not built (pending) |
 | own: OTA DC gain loaded by rfb (dB) | >= 86 | 89.5 | ss_hot | 89.5 to 103.3 | schematic | met |
 | own: filter noise referred to the bridge at 1 kHz (nV/rtHz) | <= 10 | 23.5 | ss_hot | 17.8 (tt) to 23.5 | schematic | missed (pending) |
-| own: tuning loop after power-up | see below | | | | schematic | redefined after this run |
+| own: tuning-loop error after power-up from zero (mV) | <= 10 | 1.70 | ss_cold | 0.52 to 1.70 | schematic | met |
 
-That run ended SIGNOFF FAIL: the project's row on the tuning loop after power-up compared vtune
-with a solved operating point, which did not converge at ss_cold and ff_cold (ngspice's transient
-fallback left vtune 1.1 and 1.9 V off while the power-up itself had settled), and a pending row
-(thd) had nothing failing under it. The row now reads the loop's own error, |v(vsp) - v(vsn)|
-(docs/failures.md); its figures are in docs/review.md (S2). The step response at tt
+An earlier run (commit 8f717c3) ended SIGNOFF FAIL: the tuning-loop row then compared vtune with
+a solved operating point, which did not converge at ss_cold and ff_cold, and a pending row (thd)
+had nothing failing under it; both are mended (docs/failures.md). The step response at tt
 (docs/plots/step_tt.png, drawn from the step bench's record by docs/plots/plot_step.py):
 
 ![step at tt](docs/plots/step_tt.png)
@@ -69,7 +68,7 @@ is about 27 nV/rtHz at tt (root-sum-square with the amplifier's 20.8); the filte
 Times, measured on this 8-core machine: one chain transient at tt (`signoff sim
 signoff/bridge_afe.toml step --corner tt`, 310 us simulated) took 453 s with one other run beside
 it: 15 s for the operating point and about 16 ms for each of its 14,637 time points (594 MOS
-devices, 314 res_high_po). The whole `signoff run` of CI took 3,606 s (60 minutes). The aims, 2
+devices, 314 res_high_po). The whole `signoff run` of CI took 3,477 s (58 minutes; 3,606 s in the earlier run). The aims, 2
 minutes and 30 minutes, are both missed; the clocked chain's transients (60 offset and 40 ripple
 samples) take most of it. On a 2-core machine CI would take several times as long.
 

@@ -58,3 +58,5 @@ plain ngspice block decks at the corner named, unless a `signoff sim` bench is n
 | The chain's step gain read 23.91 with a 20 ns maximum step and 24.77 with 100 ns (reltol 1e-3, an ideal stand-in bias) | not found; with the real bias_dac, 20 ns and 100 ns both give 24.774 at reltol 1e-3 and 24.789 at 1e-4 | benches keep gear integration and a 100 ns maximum step; the figure was compared at four settings (24.747 to 24.789) |
 | Chain decks could not find bridge_afe under signoff | signoff supplies only the listed leaf cells | the fixtures .include the parents (cells/lpf.spice, cells/bridge_afe.spice) |
 | offset bench measured nothing | ngspice's meas takes a vector, not an expression of two nodes | a `let` vector first, then meas |
+| The project's row startup_tune failed at ss_cold and ff_cold in the first CI run (1,120 and 1,899 mV) | it compared vtune after the power-up with a solved operating point; at those corners the operating point did not converge and ngspice's 10 us transient fallback left vtune unsettled, while the power-up itself had settled (vtune 1.002 V at ss_cold, as in a 400 us block power-up) | the row reads the tuning loop's own error, \|v(vsp) - v(vsn)\| across tune_amp's R_L, which a loop resting at a rail drives to 40 mV or more: 1.70 mV at ss_cold (powerup, signoff sim) |
+| The chain is slow: 453 s for the step bench at tt, 60 minutes for CI's signoff run on 8 cores (aims 2 and 30 minutes) | about 16 ms a time point for 594 BSIM4 devices and 314 res_high_po, and about 47 time points a microsecond at the chopper edges; KLU gave no gain (30.9 against 31.4 s for 20 us), a 500 ns maximum step none (edges set the step), trtol = 14 cut 16% and trap 21% | open: fewer devices in the slowest blocks (the filter cells' unit arrays, the DAC's units) or shorter records |
