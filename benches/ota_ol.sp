@@ -1,5 +1,6 @@
 bridge_afe ota_ol: ota_fc block bench - loaded DC gain, output swing, input noise, offset
-* Not a sign-off bench. Two copies of ota_fc:
+* Feeds the project's row ota_gain (dc_gain_db >= 86 dB, loaded by rfb); the other figures are
+* reported. Two copies of ota_fc:
 * 1) xo: closed as in the chain (bridge 175 ohm + chop_in Ron ~60 ohm = 235 ohm a side from
 *    vdd/2, rfb, 1 pF a side for chop_out and the G1 gates), so its outputs carry rfb's load.
 *    Loaded open-loop gain A = (vop - von)/(vip - vin) at the OTA's own pins at 10 Hz, and a DC
