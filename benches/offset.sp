@@ -8,7 +8,7 @@ offset: residual input offset of the chopped amplifier (row offset, mismatch sam
 Vdd vdd 0 {vdd}
 Vbr vbr 0 {vdd}
 .include benches/chain_fixture.inc
-.options method=gear
+.options method=gear klu
 .save v(xdut.cop) v(xdut.con) v(outp) v(outn)
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ powerup: start-up from zero supply and the IP's supply current (rows idd, startu
 Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
 Vbr vbr 0 DC {vdd} PWL(0 0 10u {vdd})
 .include benches/chain_fixture.inc
-.options method=gear
+.options method=gear klu
 .save v(vdd) i(Vdd) v(xdut.aop) v(xdut.aon) v(outp) v(outn) v(xdut.xlpf.n1p) v(xdut.xlpf.n1n) v(xdut.xlpf.vtune) v(xdut.xlpf.vsp) v(xdut.xlpf.vsn)
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ ripple: chopping ripple at the output (row ripple, mismatch samples)
 Vdd vdd 0 {vdd}
 Vbr vbr 0 {vdd}
 .include benches/chain_fixture.inc
-.options method=gear
+.options method=gear klu
 .save v(outp) v(outn)
 .control
 set num_threads=1

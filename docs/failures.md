@@ -59,4 +59,5 @@ plain ngspice block decks at the corner named, unless a `signoff sim` bench is n
 | Chain decks could not find bridge_afe under signoff | signoff supplies only the listed leaf cells | the fixtures .include the parents (cells/lpf.spice, cells/bridge_afe.spice) |
 | offset bench measured nothing | ngspice's meas takes a vector, not an expression of two nodes | a `let` vector first, then meas |
 | The project's row startup_tune failed at ss_cold and ff_cold in the first CI run (1,120 and 1,899 mV) | it compared vtune after the power-up with a solved operating point; at those corners the operating point did not converge and ngspice's 10 us transient fallback left vtune unsettled, while the power-up itself had settled (vtune 1.002 V at ss_cold, as in a 400 us block power-up) | the row reads the tuning loop's own error, \|v(vsp) - v(vsn)\| across tune_amp's R_L, which a loop resting at a rail drives to 40 mV or more: 1.70 mV at ss_cold (powerup, signoff sim) |
-| The chain is slow: 453 s for the step bench at tt, 60 minutes for CI's signoff run on 8 cores (aims 2 and 30 minutes) | about 16 ms a time point for 594 BSIM4 devices and 314 res_high_po, and about 47 time points a microsecond at the chopper edges; KLU gave no gain (30.9 against 31.4 s for 20 us), a 500 ns maximum step none (edges set the step), trtol = 14 cut 16% and trap 21% | open: fewer devices in the slowest blocks (the filter cells' unit arrays, the DAC's units) or shorter records |
+| The chain is slow: 453 s for the step bench at tt with another run beside it, 60 minutes for CI's signoff run on a loaded 8-core machine (aims 2 and 30 minutes) | device evaluation: in one 310 us step run at tt (ngspice rusage) 72% of the time is matrix load (594 BSIM4 devices, 314 res_high_po), at 4.7 Newton iterations a time point and a quarter of the points rejected at the chopper edges; a 20 us comparison had shown no gain from KLU because it was mostly the operating point; a 500 ns maximum step gained nothing (edges set the step), trtol = 14 cut 16% and trap 21% but both change the integration | `.options klu` in the four chain transients (step, offset, ripple, powerup): the step bench at tt from 138 to 101-121 s (`signoff sim`, idle machine), and 18-20% less CPU in the offset and ripple runs, with every figure at tt unchanged to 1e-4 (offset 3 sigma -23.658 against -23.658 uV, ripple 1.4200 against 1.4200 mV, idd 455.63 uA); the step's settling start cut from 100 to 60 us (gain within 0.001 and settle_us within 0.01 us at the five corners), so one step run takes 84 s in ngspice and 101 s under `signoff sim` |
+| Device bypass (`.options bypass=1`) tried for speed: 35% less CPU, but the ripple at tt read 0.686 mV (3 sigma of 8) against 1.420 mV, and the offset -24.71 against -23.66 uV | bypass keeps a device's last currents while its voltages move less than the tolerances, which is the size of the ripple and offset residues themselves | not used: a setting that moves a figure by more than its own run-to-run spread is no saving |
