@@ -24,7 +24,7 @@ offset trim: chopping keeps the residual input offset under 50 uV.
 ## Results
 
 From `bash .ci/run` (its `signoff run signoff/bridge_afe.toml`) on a clean clone of commit
-2c261b2, run on 2026-12-23 (build/signoff/bridge_afe/spec/table.md of that run), which ended
+1d020e2, run on 2026-12-23 (build/signoff/bridge_afe/spec/table.md of that run), which ended
 SIGNOFF OPEN: every item that failed is on signoff/pending. Every figure is
 **schematic**: no block is drawn yet and the real-number model is not built. Worst is over the
 five corners (tt; ss at 1.62 V, 105 and -40 C; ff at 1.98 V, 105 and -40 C), and over the
@@ -34,7 +34,7 @@ mismatch samples where a row has them.
 |---|---|---|---|---|---|---|
 | gain from the bridge (V/V) | 23.765 to 25.235 | 24.438 | ss_cold | 24.438 to 24.533 | schematic | met |
 | input noise at 1 kHz, chopped estimate (nV/rtHz) | <= 30 | 25.07 | ss_hot | 17.23 to 25.07 | schematic | met |
-| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | 27.6 | ss_cold | -27.1 to 27.6 | schematic | met |
+| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | 27.5 | ss_cold | -27.1 to 27.5 | schematic | met |
 | cutoff error after the 27 C trim, at 27, -40, 105 C (%) | <= 10 | 6.72 | ss | 5.08 to 6.72 | schematic | met |
 | trim measurements | <= 6 | 5 | all | 5 | schematic | met |
 | chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 3.27 | ss_cold | | schematic | met |
@@ -42,7 +42,7 @@ mismatch samples where a row has them.
 | OTA common-mode loop phase margin (deg) | >= 60 | 71.2 | ff_cold | 71.2 to 76.5 | schematic | met |
 | supply current at tt, bridge excluded (uA) | <= 800 | 455.6 | tt | | schematic | met |
 | step settles within 5% of 24.5 x step, tt (us) | <= 200 | 42.4 | tt | | schematic | met |
-| step settles within 5%, every corner (us) | <= 200 | 57.3 | ss_hot | 30.7 to 57.3 | schematic | met |
+| step settles within 5%, every corner (us) | <= 200 | 57.4 | ss_hot | 30.7 to 57.4 | schematic | met |
 | filter loops' worst phase margin (deg) | >= 60 | 61.2 | ss_hot | 61.2 to 65.8 | schematic | met |
 | common-mode error after power-up from zero (mV) | <= 50 | 2.01 | ff_hot | 1.25 to 2.01 | schematic | met |
 | stretch: input noise at tt (nV/rtHz) | <= 22 | 20.81 | tt | | schematic | met |
@@ -56,7 +56,8 @@ mismatch samples where a row has them.
 An earlier run (commit 8f717c3) ended SIGNOFF FAIL: the tuning-loop row then compared vtune with
 a solved operating point, which did not converge at ss_cold and ff_cold, and a pending row (thd)
 had nothing failing under it; both are mended (docs/failures.md). The step response at tt
-(docs/plots/step_tt.png, drawn from the step bench's record by docs/plots/plot_step.py):
+(docs/plots/step_tt.png, drawn by docs/plots/plot_step.py from the record of `signoff sim
+signoff/bridge_afe.toml step --corner tt` on commit 1d020e2):
 
 ![step at tt](docs/plots/step_tt.png)
 
@@ -65,12 +66,18 @@ Beside the amplifier's noise, the filter's own noise referred to the bridge (des
 is about 27 nV/rtHz at tt (root-sum-square with the amplifier's 20.8); the filter's budget is
 10 and stays open on signoff/pending.
 
-Times, measured on this 8-core machine: one chain transient at tt (`signoff sim
-signoff/bridge_afe.toml step --corner tt`, 310 us simulated) took 453 s with one other run beside
-it: 15 s for the operating point and about 16 ms for each of its 14,637 time points (594 MOS
-devices, 314 res_high_po). The whole `signoff run` of CI took 3,477 s (58 minutes; 3,606 s in the earlier run). The aims, 2
-minutes and 30 minutes, are both missed; the clocked chain's transients (60 offset and 40 ripple
-samples) take most of it. On a 2-core machine CI would take several times as long.
+Times, measured on this 8-core machine with nothing else running. One chain transient at tt
+(`signoff sim signoff/bridge_afe.toml step --corner tt`, 270 us simulated) took 101 s. The same
+deck run by ngspice alone with `rusage` took 84 s: about 4 s for the operating point, then
+12,721 time points, 71% of the time in device evaluation (matrix load). Three runs of the
+earlier 310 us deck with KLU took 101 to 121 s, so the time of a run moves by about 20% here.
+The whole of `bash .ci/run` above took 16 min 22 s (982 s), of which `signoff run` took 963 s,
+for 7,222 s of CPU time, so the aims of 2 minutes and 30 minutes are met. The chain transients
+use KLU, and the step run starts its step 60 us after the operating point instead of 100 us;
+neither moved a figure by more than 0.03% (docs/failures.md). This run gives no time per bench;
+in the earlier runs the clocked chain's mismatch transients (60 offset and 40 ripple runs) took
+most of the CPU time. On a 2-core machine the same CPU time comes to about an hour; that was not
+run.
 
 ## The two commands
 
