@@ -1,4 +1,4 @@
-"""Plot the step bench's output record: docs/plots/step_tt.png.
+"""Plot the step bench's output record: doc/plots/step_tt.png.
 
 Reads the record that `signoff sim signoff/bridge_afe.toml step --corner tt` leaves
 (build/signoff/bridge_afe.sim.step/spec/step/tt/step_out.txt) and draws v(outp) - v(outn)
@@ -37,7 +37,7 @@ def main():
     ax.legend(fontsize=8, loc="lower right")
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(ROOT / "docs/plots/step_tt.png")
+    fig.savefig(ROOT / "doc/plots/step_tt.png")
 
 
 if __name__ == "__main__":

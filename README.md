@@ -55,11 +55,11 @@ mismatch samples where a row has them.
 
 An earlier run (commit 8f717c3) ended SIGNOFF FAIL: the tuning-loop row then compared vtune with
 a solved operating point, which did not converge at ss_cold and ff_cold, and a pending row (thd)
-had nothing failing under it; both are mended (docs/failures.md). The step response at tt
-(docs/plots/step_tt.png, drawn by docs/plots/plot_step.py from the record of `signoff sim
+had nothing failing under it; both are mended (doc/failures.md). The step response at tt
+(doc/plots/step_tt.png, drawn by doc/plots/plot_step.py from the record of `signoff sim
 signoff/bridge_afe.toml step --corner tt` on commit 1d020e2):
 
-![step at tt](docs/plots/step_tt.png)
+![step at tt](doc/plots/step_tt.png)
 
 Beside the amplifier's noise, the filter's own noise referred to the bridge (design review R8,
 `make lpf_noise`): 17.8 nV/rtHz at tt and 23.5 at ss_hot, so the chain's input noise at 1 kHz
@@ -74,7 +74,7 @@ earlier 310 us deck with KLU took 101 to 121 s, so the time of a run moves by ab
 The whole of `bash .ci/run` above took 16 min 22 s (982 s), of which `signoff run` took 963 s,
 for 7,222 s of CPU time, so the aims of 2 minutes and 30 minutes are met. The chain transients
 use KLU, and the step run starts its step 60 us after the operating point instead of 100 us;
-neither moved a figure by more than 0.03% (docs/failures.md). This run gives no time per bench;
+neither moved a figure by more than 0.03% (doc/failures.md). This run gives no time per bench;
 in the earlier runs the clocked chain's mismatch transients (60 offset and 40 ripple runs) took
 most of the CPU time. On a 2-core machine the same CPU time comes to about an hour; that was not
 run.
@@ -119,4 +119,4 @@ and best figure; the part is not signed off while it says OPEN.
 | afe/ | measurement code shared by the trim and the benches' post scripts |
 | tests/ | pytest known-answer tests; tests/cases/ holds the inputs they write |
 | signoff/ | the configuration, the copy of the locked limits, and pending |
-| docs/ | review.md (the design review's findings and the runs that answer them), failures.md |
+| doc/ | review.md (the design review's findings and the runs that answer them), failures.md |

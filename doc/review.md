@@ -27,6 +27,6 @@ checked by the run named; all four held for the plan as it stood.
 | case | what it found | answer | state |
 |---|---|---|---|
 | S1 | one folded-cascode stage driving Rf + Rin (~260 k a side) cannot give 86 dB; the gain would be 5% low and move 1-2% with resistor and gm spread | ota_fc has a class-A common-source output stage inside both loops, with Miller RC compensation; the 86 dB is a row of the project's own (ota_gain) measured with rfb and the chain's load on the outputs (bench ota_ol) | fixed: ota_ol DC gain with rfb 101.0 dB at tt, 89.5 at ss_hot (the lowest), 97.9 to 103.3 elsewhere |
-| S2 | the start-up row could not see the tuning loop resting at a rail: every common mode stays right while the corner is wrong | powerup prints tune_err_mv, the tuning loop's own error |v(vsp) - v(vsn)| across tune_amp's 250 kOhm after the supply ramp (a loop resting at a rail reads 40 mV or more), held by the project's row startup_tune (<= 10 mV) | fixed: tune_err_mv after the ramp 0.52 to 1.70 mV over the five corners (CI run of commit 2c261b2); the first form of the row, against a solved operating point, is in docs/failures.md |
+| S2 | the start-up row could not see the tuning loop resting at a rail: every common mode stays right while the corner is wrong | powerup prints tune_err_mv, the tuning loop's own error |v(vsp) - v(vsn)| across tune_amp's 250 kOhm after the supply ramp (a loop resting at a rail reads 40 mV or more), held by the project's row startup_tune (<= 10 mV) | fixed: tune_err_mv after the ramp 0.52 to 1.70 mV over the five corners (CI run of commit 2c261b2); the first form of the row, against a solved operating point, is in doc/failures.md |
 | S3 | no duty limit on clk, though the residual offset is the OTA offset times the duty error: 49/51% gives 90 uV | the clk port's duty is 50 +- 0.3% (README, Ports); the offset bench runs its clock at 50.3% | fixed: offset, 12 samples a corner: mean +- 3 sigma within -27.1 to +27.6 uV over the five corners (CI run of commit 8f717c3) |
 | S4 | cfg_load could miss a trim word or load the wrong one (no pulse width or hold time) | afe_ctrl is not built; the rule (cfg_load high and the word stable for at least three clk periods, three periods low between loads, tested at those limits at arbitrary phase) stands in its row on signoff/pending | not built yet |
