@@ -6,7 +6,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/bridge_afe.toml
 
-.PHONY: setup sim test pytest signoff overload lpf_h0 lpf_noise blocks
+.PHONY: setup sim test pytest signoff layout wires overload lpf_h0 lpf_noise blocks
+
+# Drawn blocks: one Magic script each (layout/CELL.tcl) writes build/gds/CELL.gds.
+LAYOUTS := chop_in ota_fc rfb
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -24,7 +28,7 @@ test: pytest signoff
 pytest: setup
 	python -m pytest -q tests
 
-signoff: setup
+signoff: setup layout wires
 	@set -e; for cfg in $(CONFIGS); do echo "== signoff run $$cfg"; signoff run $$cfg; done
 
 # Longer runs for the design review, recorded in doc/review.md (failures too).
@@ -45,3 +49,18 @@ blocks: setup     # block benches at typical: choppers, bias DAC, the OTA loaded
 	$(SIM) dac --corner tt
 	$(SIM) ota_ol --corner tt
 	$(SIM) lpf_ac --corner tt
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
+
+# A drawn block's schematic (cells/CELL.spice) is what LVS reads and carries no wire loads. Where
+# the block runs as a schematic in another block's configuration, it runs as build/sim/CELL.spice:
+# the same subcircuit with the estimated loads of cells/wires/CELL.spice inserted before .ends
+# (design review R16). Generated here, never committed.
+wires: $(LAYOUTS:%=build/sim/%.spice)
+build/sim/%.spice: cells/%.spice cells/wires/%.spice
+	@mkdir -p build/sim
+	awk -v w=cells/wires/$*.spice '/^\.ends/{while((getline l < w) > 0) print l} {print}' $< > $@
