@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/bridge_afe.toml
 
-.PHONY: setup sim test pytest signoff layout wires overload lpf_h0 lpf_noise blocks
+.PHONY: setup sim test pytest signoff layout wires clockstop crossings overload lpf_h0 lpf_noise blocks
 
 # Drawn blocks: one Magic script each (layout/CELL.tcl) writes build/gds/CELL.gds.
 LAYOUTS := chop_in ota_fc rfb
@@ -43,6 +43,15 @@ lpf_h0: setup     # R7: lpf H(0) at N = 0, 16, 31 at ss_hot and ff_cold
 lpf_noise: setup  # R8: lpf with bias_dac, noise referred to the bridge, at tt and ss_hot
 	$(SIM) lpf_noise --corner tt
 	$(SIM) lpf_noise --corner ss_hot
+
+clockstop: setup  # clk and clkb held 50 us in each of four states, then restarted: tt and ss_cold
+	$(SIM) clockstop --corner tt,ss_cold --at state=0,1,2,3 --out build/clockstop
+
+# Crossings that the sign-off corners leave out (benches/crossings.toml; not run by CI)
+XCORNERS := tt,ss_cold_rctyp,ff_hot_lv,ss_rclow_lv,ss_rclow_hv,ff_rchigh_lv,ff_rchigh_hv
+XBENCHES := chop dac ota_ol stb lpf_ac trim
+crossings: setup layout wires
+	@set -e; for b in $(XBENCHES); do signoff sim benches/crossings.toml $$b --corner $(XCORNERS) --out build/crossings/$$b; done
 
 blocks: setup     # block benches at typical: choppers, bias DAC, the OTA loaded by rfb, the filter
 	$(SIM) chop --corner tt

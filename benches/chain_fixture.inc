@@ -21,10 +21,15 @@ Bdr br3 0 V = {drarm} * i(Vsense) * min(max((time - {tstep})/{tedge}, 0), 1)
 R3 vbr inn {rarm}
 R4 inn 0 {rarm}
 
-* Complementary 200 kHz clock through 1 kOhm with 2 ns edges.
+* Complementary 200 kHz clock through 1 kOhm with 2 ns edges. The clock-stop bench holds clk
+* at clkhold and clkb at clkbhold from tstop to trestart (2 ns edges, at times when clkraw is
+* low); every other bench leaves the defaults, which hold nothing within its run. A deck that
+* holds the clock sets these after including this file (ngspice takes a .param's last value).
+.param tstop = 1 trestart = 2 clkhold = 0 clkbhold = 1
 Vclkraw clkraw 0 PULSE(0 1 {tclk/4} {tclkedge} {tclkedge} {duty*tclk - tclkedge} {tclk})
-Bclk clks 0 V = v(vdd) * v(clkraw)
-Bclkb clkbs 0 V = v(vdd) * (1 - v(clkraw))
+Vhold hold 0 PWL(0 0 {tstop} 0 {tstop + tclkedge} 1 {trestart} 1 {trestart + tclkedge} 0)
+Bclk clks 0 V = v(vdd) * (v(clkraw) * (1 - v(hold)) + {clkhold} * v(hold))
+Bclkb clkbs 0 V = v(vdd) * ((1 - v(clkraw)) * (1 - v(hold)) + {clkbhold} * v(hold))
 Rclk clks clk 1k
 Rclkb clkbs clkb 1k
 Ben ens 0 V = v(vdd) * {chop}

@@ -1,10 +1,3 @@
-* bridge_afe: chopper-stabilised resistive-bridge front end with a trimmed Gm-C anti-alias filter.
-* Parent cell: wires the blocks and carries the estimated wire loads between them.
-*
-* Signal path and sign: chop_in (straight in phase A) -> rfb around ota_fc (inverting,
-* gain -Rf/Rin) -> chop_out (straight in phase A) -> lpf, whose inputs take chop_out's
-* outputs crossed. In phase B both choppers cross. Either way inp above inn gives outp above
-* outn, and with chop_en = 0 (both held in phase A) the chain is the unchopped amplifier.
 .subckt bridge_afe vdd vss inp inn outp outn clk clkb chop_en iref trim4 trim3 trim2 trim1 trim0
 Xdac vdd vss iref trim4 trim3 trim2 trim1 trim0 itune itail1 itail2 itail3 itail4 itail5 iv ibias_ota vcm bias_dac
 Xcin vdd vss clk clkb chop_en inp inn cip cin chop_in

@@ -1,14 +1,3 @@
-* chop_out -- output chopper (demodulator) of bridge_afe: four small transmission gates between
-* the OTA outputs (vdd/2 +- 250 mV, plus the chopped offset) and G1's gates, with local clock logic.
-* Phase A (clk = 1 or en = 0): outp = inp, outn = inn; phase B (clkb = 1 and en = 1): crossed.
-* Same phase logic as chop_in (AOI21/NOR3 cross-coupled, break before make, each transition the
-* later of one clock's rise and the other's fall, so both phases last equally long).
-* Demodulation delay: clk and clkb each pass a matched res_high_po/MIM low-pass (tau_rc ~ 16 ns)
-* before the input inverters, so chop_out's edges trail chop_in's by about 17 ns at tt (13 ns at
-* the fast corners, 27 ns at ss_cold: the input inverter's threshold and the RC move with corner).
-* With the OTA's settling tau ~ 25 ns the settling loss s = 4 f (td - tau + 2 tau e^(-td/tau))
-* falls from 4 f tau (td = 0) to 4 f tau ln2 at td = tau ln2, and its sensitivity to tau by the
-* same 0.69. Both clocks see the same delay, so the delay moves no phase edge against the other.
 .subckt chop_out vdd vss clk clkb en inp inn outp outn
 
 * ---- matched RC delay lines on clk and clkb ----
