@@ -25,6 +25,8 @@ vbr br 0 {vdd/2}
 Bib ibias 0 I = 10u*(temper + 273.15)/300.15
 .param adm=0 aim=0 acm=0
 
+.include benches/leaves.inc
+
 * bridge source 175 ohm + chop_in Ron ~60 ohm, per side
 rsp br ip 235
 rsn br in 235
@@ -104,6 +106,19 @@ end
 if ncm = 0
   echo "stb: CM loop gain has no 0 dB crossing"
   quit 1
+end
+* cph unwraps from the lowest frequency: bring each margin back into (-180, 180]
+while pm_dm_deg > 180
+  let pm_dm_deg = pm_dm_deg - 360
+end
+while pm_dm_deg <= -180
+  let pm_dm_deg = pm_dm_deg + 360
+end
+while pm_cm_deg > 180
+  let pm_cm_deg = pm_cm_deg - 360
+end
+while pm_cm_deg <= -180
+  let pm_cm_deg = pm_cm_deg + 360
 end
 echo "pm_dm_deg = $&pm_dm_deg"
 echo "pm_cm_deg = $&pm_cm_deg"

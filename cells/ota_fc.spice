@@ -1,17 +1,3 @@
-* ota_fc - fully differential two-stage OTA of the bridge_afe front end
-* Stage 1: PMOS-lvt input pair into NMOS folding sinks, NMOS and PMOS cascodes.
-* Stage 2: class-A PMOS-lvt common source per side with an NMOS sink; Miller Cc + Rz per side.
-* CMFB: the output CM sensed by resistors against vcm through an equal network, one
-* undegenerated PMOS-lvt pair, whose current steers part of the folding sinks through a
-* lag-lead split mirror (high CM gain at DC, the old crossover above ~0.3 MHz); both
-* stages sit inside the CM loop and the Miller capacitors compensate it with the DM loop.
-* vop - von = +A (vip - vin). ibias: 10 uA (PTAT) sunk from this pin by bias_dac.
-* Mirrors are built from one finger per type so that ratios are counts of equal fingers:
-*   PMOS unit finger w = 20, l = 2 (5 uA; l = 2 for 4x the area of w = 10, l = 1 at the same
-*   Vsd,sat: the copies' mismatch sets the output CM error); NMOS unit w = 4, l = 4 (10 uA),
-*   over a 15 k unit resistor where degenerated.
-* Nominal currents at tt: bias 10 + 60 + 3 x 10, tail 120, top sources 2 x 10, stage 2
-* 2 x 70, CMFB 20 uA: about 400 uA from vdd.
 .subckt ota_fc vdd vss vip vin vop von vcm ibias
 
 * ---- bias ---------------------------------------------------------------------------------
@@ -68,21 +54,24 @@ XMPB3  vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * ss_cold (0.33 V left above the pair) MPTc drops near triode and MPT still holds ~0.19 V
 XMPT   tt1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=2 nf=24 ad=69.6 as=75.4 pd=487 ps=527.5
 XMPTc  tail vbpc tt1 vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=246.9 ps=267.5
-* input pair, 5 separate instances a side (common centroid in layout), W/L = 375/0.35 a side:
+* input pair, 6 separate instances a side (ABABAB over BABABA in layout, dummies at the row
+* ends), W/L = 375/0.35 a side, fingers of 12.5 um (15.625 would centre off the 5 nm grid):
 * gm/Id ~ 17 (gm ~ 1 mS at 60 uA) for the 10 nV/rtHz line; shortest L gives the lowest
 * Vsg at ss_cold (vcm = 0.81 V) so the tail keeps ~0.3 V; WL = 131 um^2 a side for the
 * 1.5 mV offset line (the pair is nearly all of the offset; 4 a side sat at its limit);
 * bulk on the tail node (own n-well): no body effect on the headroom
-XMP1a1 f1p vip tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.2
-XMP1a2 f1p vip tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.2
-XMP1a3 f1p vip tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.2
-XMP1a4 f1p vip tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.2
-XMP1a5 f1p vip tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.2
-XMP1b1 f1n vin tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.2
-XMP1b2 f1n vin tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.2
-XMP1b3 f1n vin tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.2
-XMP1b4 f1n vin tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.2
-XMP1b5 f1n vin tail tail sky130_fd_pr__pfet_01v8_lvt w=75 l=0.35 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.2
+XMP1a1 f1p vip tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.35 nf=5 ad=10.88 as=10.88 pd=76.74 ps=76.74
+XMP1a2 f1p vip tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.35 nf=5 ad=10.88 as=10.88 pd=76.74 ps=76.74
+XMP1a3 f1p vip tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.35 nf=5 ad=10.88 as=10.88 pd=76.74 ps=76.74
+XMP1a4 f1p vip tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.35 nf=5 ad=10.88 as=10.88 pd=76.74 ps=76.74
+XMP1a5 f1p vip tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.35 nf=5 ad=10.88 as=10.88 pd=76.74 ps=76.74
+XMP1a6 f1p vip tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.35 nf=5 ad=10.88 as=10.88 pd=76.74 ps=76.74
+XMP1b1 f1n vin tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.35 nf=5 ad=10.88 as=10.88 pd=76.74 ps=76.74
+XMP1b2 f1n vin tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.35 nf=5 ad=10.88 as=10.88 pd=76.74 ps=76.74
+XMP1b3 f1n vin tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.35 nf=5 ad=10.88 as=10.88 pd=76.74 ps=76.74
+XMP1b4 f1n vin tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.35 nf=5 ad=10.88 as=10.88 pd=76.74 ps=76.74
+XMP1b5 f1n vin tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.35 nf=5 ad=10.88 as=10.88 pd=76.74 ps=76.74
+XMP1b6 f1n vin tail tail sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.35 nf=5 ad=10.88 as=10.88 pd=76.74 ps=76.74
 * folding sinks, fixed part 60 uA: 6 unit devices a side, each over its own unit resistor
 * (separate instances: own mismatch draws, ratio exact by count); degeneration (gm R ~ 1.2)
 * and L = 4 keep the sinks' noise current small against the pair's gm
@@ -138,8 +127,9 @@ XCca   o1p zp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCcb   o1n zn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * Rz ~ 5.3 k (> 1/gm2 ~ 1.2 k): LHP zero near 70 MHz lifts the CM loop's phase; kept small
 * enough that the high-frequency DM loop gain (Cf raises beta there) stays below -5 dB
-XRza   zp vop vss sky130_fd_pr__res_high_po w=1.41 l=22
-XRzb   zn von vss sky130_fd_pr__res_high_po w=1.41 l=22
+* beside Cc in the stage-2 n-well: body on vdd
+XRza   zp vop vdd sky130_fd_pr__res_high_po w=1.41 l=22
+XRzb   zn von vdd sky130_fd_pr__res_high_po w=1.41 l=22
 
 * ---- CMFB: resistive CM sense, one undegenerated pair, lag-lead split mirror ---------------
 * The output CM error is the stage-1 current error at the folding nodes (mismatch of the
@@ -214,20 +204,4 @@ XMN1csb5 f1n cxf vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 XMN1csb6 f1n cxf vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN1csb7 f1n cxf vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- wire load estimates (until drawn) ------------------------------------------------------
-* wire load estimate: stage-1 outputs to the stage-2 gates and Cc
-Cw_o1p o1p vss 10f
-Cw_o1n o1n vss 10f
-* wire load estimate: folding nodes across the input-pair array
-Cw_f1p f1p vss 15f
-Cw_f1n f1n vss 15f
-* wire load estimate: outputs to the CMFB sense resistors and the pins
-Cw_vop vop vss 20f
-Cw_von von vss 20f
-* wire load estimate: CM sense and reference nodes to the CMFB pair gates (equal)
-Cw_vcms vcms vss 5f
-Cw_vcmr vcmr vss 5f
-* wire load estimate: input gates across the common-centroid array
-Cw_vip vip vss 10f
-Cw_vin vin vss 10f
 .ends ota_fc
