@@ -1,13 +1,3 @@
-* chop_in -- input chopper of bridge_afe: four transmission gates and their local clock logic.
-* Phase A (clk = 1 or en = 0): outp = inp, outn = inn (straight).
-* Phase B (clkb = 1 and en = 1): outp = inn, outn = inp (crossed).
-* The phase logic is a cross-coupled pair (A1 = AOI21, B1 = NOR3) fed back from both gate
-* lines of the other phase, so a phase turns on only after both gates of the other are off (break before make).
-* Each transition is the later of one clock's rising and the other's falling crossing of two
-* identical input inverters, so the two phases last equally long when clk and clkb are
-* complementary: the on-time asymmetry is a gate-delay mismatch, not an input threshold.
-* Sizes: Ron <= 100 ohm at ss_cold mid-rail (0.81 V, PMOS weak by body effect), <= 60 ohm
-* spread over corners, so the NMOS is lvt at minimum L and carries the gate at the slow corners.
 .subckt chop_in vdd vss clk clkb en inp inn outp outn
 
 * ---- input buffers: identical inverters on clk and clkb (equal switching thresholds) ----
@@ -98,15 +88,4 @@ xscp   outn phbm inp vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=10 ad=29 as
 xsdn   outp phb  inn vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=12 ad=26.1 as=30.45 pd=183.48 ps=214.06
 xsdp   outp phbm inn vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
 
-* ---- wire load estimates (until drawn) ----
-Cw_pha  pha  vss 30f  $ wire load estimate: gate line along two 180 um NMOS
-Cw_pham pham vss 30f  $ wire load estimate: gate line along two 200 um PMOS
-Cw_phb  phb  vss 30f  $ wire load estimate
-Cw_phbm phbm vss 30f  $ wire load estimate
-Cw_inp  inp  vss 15f  $ wire load estimate: crossing to two gates
-Cw_inn  inn  vss 15f  $ wire load estimate
-Cw_outp outp vss 15f  $ wire load estimate
-Cw_outn outn vss 15f  $ wire load estimate
-Cw_clk  clk  vss 5f   $ wire load estimate
-Cw_clkb clkb vss 5f   $ wire load estimate
 .ends chop_in

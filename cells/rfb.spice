@@ -1,22 +1,11 @@
-* rfb - feedback network of the bridge_afe amplifier, res_high_po from one unit segment
-* Unit: w = 1.41 um, l = 44.90 um (about 10635 ohm at tt). Ratio by count:
-*   Rin = 2 series x 2 parallel units = 1 unit (4 units, 253 um^2: 3 sigma ratio mismatch ~0.4%)
-*   Rf  = 25 units in series + 4 units in parallel = 25.25 units (29 units, 1836 um^2)
-* Rf/Rin = 101/4 exactly by count. The chain gain is 25.25 * Rin/(Rin + 175 + Ron) * (1 - s)
-* * H(0): 175 ohm bridge source, chop_in's Ron (14 ohm at tt), s the chopper settling loss
-* (~1.8% at tt: loop crossover 7.5 MHz, tau 21 ns, s = 4 f_chop tau) and the filter's H(0).
-* The count was set from the chain: 51/2 gave 24.774 at tt (step bench), so 101/4 gives
-* 24.774 * 25.25/25.5 = 24.53.
-* Cf (cap_mim_m3_1) across each Rf cancels the OTA input pole and Rf's own distributed lag
-* (the unit model puts half its substrate capacitance at each end, 29 units a side).
-* b: substrate tie of the resistor bodies (vss).
 .subckt rfb b inp inn vgp vgn outp outn
-* ---- p side: Rin, 2 series x 2 parallel units
+* P SIDE
+* unit 1.41 x 44.90 um, 10.6 kohm; Rin = 2 series x 2 parallel units = 1 unit
 XRIp1 inp rip1 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRIp2 rip1 vgp b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRIp3 inp rip2 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRIp4 rip2 vgp b sky130_fd_pr__res_high_po w=1.41 l=44.90
-* ---- p side: Rf, 25 units in series then 4 in parallel
+* Rf = 25 series + 4 parallel units: Rf/Rin = 101/4 by count
 XRFp01 vgp rfp1 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFp02 rfp1 rfp2 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFp03 rfp2 rfp3 b sky130_fd_pr__res_high_po w=1.41 l=44.90
@@ -46,16 +35,16 @@ XRFp26 rfp25 outp b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFp27 rfp25 outp b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFp28 rfp25 outp b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFp29 rfp25 outp b sky130_fd_pr__res_high_po w=1.41 l=44.90
-* Cf = 40 fF: cancels the pole of Rin + source with the OTA input capacitance and Rf's
-* distributed lag; 32/40/50/72 fF tried in the stb bench: 50 fF and more lift the DM loop
-* gain above the crossover to about 0 dB at ss_cold, 32 fF costs ~10 deg of DM margin
+* Cf 40 fF: cancels the input pole and Rf's lag; 50 fF lifts ss_cold's DM gain to 0 dB past crossover, 32 fF costs 10 deg
 XCFp vgp outp sky130_fd_pr__cap_mim_m3_1 w=4.50 l=4.50
-* ---- n side: Rin, 2 series x 2 parallel units
+
+* N SIDE
+* unit 1.41 x 44.90 um, 10.6 kohm; Rin = 2 series x 2 parallel units = 1 unit
 XRIn1 inn rin1 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRIn2 rin1 vgn b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRIn3 inn rin2 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRIn4 rin2 vgn b sky130_fd_pr__res_high_po w=1.41 l=44.90
-* ---- n side: Rf, 25 units in series then 4 in parallel
+* Rf = 25 series + 4 parallel units: Rf/Rin = 101/4 by count
 XRFn01 vgn rfn1 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFn02 rfn1 rfn2 b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFn03 rfn2 rfn3 b sky130_fd_pr__res_high_po w=1.41 l=44.90
@@ -85,11 +74,7 @@ XRFn26 rfn25 outn b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFn27 rfn25 outn b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFn28 rfn25 outn b sky130_fd_pr__res_high_po w=1.41 l=44.90
 XRFn29 rfn25 outn b sky130_fd_pr__res_high_po w=1.41 l=44.90
-* Cf = 40 fF: cancels the pole of Rin + source with the OTA input capacitance and Rf's
-* distributed lag; 32/40/50/72 fF tried in the stb bench: 50 fF and more lift the DM loop
-* gain above the crossover to about 0 dB at ss_cold, 32 fF costs ~10 deg of DM margin
+* Cf 40 fF: cancels the input pole and Rf's lag; 50 fF lifts ss_cold's DM gain to 0 dB past crossover, 32 fF costs 10 deg
 XCFn vgn outn sky130_fd_pr__cap_mim_m3_1 w=4.50 l=4.50
-* wire load estimates (virtual grounds and the Cf/Rf ends)
-Cw_vgp vgp b 5f
-Cw_vgn vgn b 5f
+
 .ends rfb
