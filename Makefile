@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/bridge_afe.toml
 
-.PHONY: setup sim test pytest signoff layout wires clockstop crossings overload lpf_h0 lpf_noise blocks
+.PHONY: setup sim test pytest signoff layout wires layout-plots clockstop crossings overload lpf_h0 lpf_noise blocks
 
 # Drawn blocks: one Magic script each (layout/CELL.tcl) writes build/gds/CELL.gds.
 LAYOUTS := chop_in ota_fc rfb
@@ -64,6 +64,10 @@ build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
+
+# Small PNGs of the drawn blocks for the README (committed, with their generator)
+layout-plots: layout
+	$${PYTHON_EXE:-python3} doc/plots/plot_layout.py
 
 # A drawn block's schematic (cells/CELL.spice) is what LVS reads and carries no wire loads. Where
 # the block runs as a schematic in another block's configuration, it runs as build/sim/CELL.spice:
