@@ -62,6 +62,7 @@ blocks: setup     # block benches at typical: choppers, bias DAC, the OTA loaded
 layout: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
 

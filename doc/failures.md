@@ -61,3 +61,20 @@ plain ngspice block decks at the corner named, unless a `signoff sim` bench is n
 | The project's row startup_tune failed at ss_cold and ff_cold in the first CI run (1,120 and 1,899 mV) | it compared vtune after the power-up with a solved operating point; at those corners the operating point did not converge and ngspice's 10 us transient fallback left vtune unsettled, while the power-up itself had settled (vtune 1.002 V at ss_cold, as in a 400 us block power-up) | the row reads the tuning loop's own error, \|v(vsp) - v(vsn)\| across tune_amp's R_L, which a loop resting at a rail drives to 40 mV or more: 1.70 mV at ss_cold (powerup, signoff sim) |
 | The chain is slow: 453 s for the step bench at tt with another run beside it, 60 minutes for CI's signoff run on a loaded 8-core machine (aims 2 and 30 minutes) | device evaluation: in one 310 us step run at tt (ngspice rusage) 72% of the time is matrix load (594 BSIM4 devices, 314 res_high_po), at 4.7 Newton iterations a time point and a quarter of the points rejected at the chopper edges; a 20 us comparison had shown no gain from KLU because it was mostly the operating point; a 500 ns maximum step gained nothing (edges set the step), trtol = 14 cut 16% and trap 21% but both change the integration | `.options klu` in the four chain transients (step, offset, ripple, powerup): the step bench at tt from 138 to 101-121 s (`signoff sim`, idle machine), and 18-20% less CPU in the offset and ripple runs, with every figure at tt unchanged to 1e-4 (offset 3 sigma -23.658 against -23.658 uV, ripple 1.4200 against 1.4200 mV, idd 455.63 uA); the step's settling start cut from 100 to 60 us (gain within 0.001 and settle_us within 0.01 us at the five corners), so one step run takes 84 s in ngspice and 101 s under `signoff sim` |
 | Device bypass (`.options bypass=1`) tried for speed: 35% less CPU, but the ripple at tt read 0.686 mV (3 sigma of 8) against 1.420 mV, and the offset -24.71 against -23.66 uV | bypass keeps a device's last currents while its voltages move less than the tolerances, which is the size of the ripple and offset residues themselves | not used: a setting that moves a figure by more than its own run-to-run spread is no saving |
+
+## Drawn blocks (chop_in, ota_fc, rfb)
+
+| what failed | cause | fix |
+|---|---|---|
+| rfb's DRC, capm.2b_a and capm.11 | Cf's top-plate via landing sat 0.9 um from the bottom plate and 0.94 um from the other Cf | landing 2.2 um left of the plate, the second Cf 2 um further right |
+| chop_in's DRC, met1.6 (metal1 area) | the PMOS generator contacts every finger at both ends, and the unused top pads were left alone | the top row of gate pads strapped like the bottom row |
+| ota_fc's DRC, met1.6 | per-finger gate contacts of the 0.35 um fingers left unjoined on one side | an m1 bar joins them on both sides |
+| ota_fc's DRC, nwell.2a and diff/tap.10 | tap strips ran to the end of a longer neighbouring row, out of their n-well | tap strips stop 1 um inside the well |
+| ota_fc's DRC, LU.2 and LU.3 (diffusion within 15 um of a tap) | one tap a channel left the far edge of 20 um PMOS fingers out of reach | taps at either edge of a channel where needed |
+| ota_fc's DRC, poly.9 | Rz at the 1.2 um device pitch next to the stage-2 PMOS | 0.8 um more before Rz |
+| ota_fc placed every device twice | the script saved ota_fc.mag in the project root and the next run loaded it back | the scripts write only the GDS; `make layout` deletes the old GDS before a run, so a script that stops early leaves none |
+| pm_dm 63.3 deg at ff_cold with rfb drawn (76.1 on its schematic without wire loads) | vgp and vgn tracks side by side (8.9 fF between them) | n side wired upside down so the two virtual grounds run on opposite sides (66.1), joints on lanes over the heads (67.4), a shield on b between the other side's nodes and vg (68.6); the rest is the coupling of neighbouring p and n units at the generator's minimum spacing |
+| pm_dm 69.0 deg at ff_cold with ota_fc drawn (75.2 schematic) | f1p and f1n tracks and spines side by side (33 fF), which counts twice for the differential loop | p and n halves at opposite ends of every track group (3 fF), pair rows next to the NMOS cascodes, li alone on the pair's stripes (f1p to tail 58 to 27 fF): 72.55 deg |
+| stb printed pm_cm_deg = 424 to 432 on the extracted ota_fc | cph unwraps from the lowest frequency and gained a full turn: a margin read from it passes whatever it is | stb folds both margins into (-180, 180] |
+| dc_gain read 25.167 at ss_cold after chop_out against 24.751 at the OTA outputs | the chain's operating point falls back to a transient one there; chop_out's small-signal state after it is not the settled one | the bench reads the amplifier's own outputs (aop - aon); the operating points are treated in the design review |
+| The estimated wire loads were far low | extracted f1p/f1n 107/113 fF against 15, vop/von 72/95 against 20, vcms/vcmr about 140 against 5 | the estimates stay only for drawn blocks run as schematics (cells/wires/); the chain runs the extracted netlists |
