@@ -2,6 +2,7 @@
 * size, compliance of the sinks, vcm, current. No row reads it: `make blocks` runs it with
 * signoff sim at tt, which supplies models and cells.
 * iref: 1 uA PTAT sourced into the pin. trim4..trim0 through 1 kOhm from ideal logic levels.
+* itail1 and itail3 feed lpf's three-wide cells and carry 3 x I(N); the spread compares I(N) per unit.
 * Each output held at a realistic pin voltage by a source: itune and itail1..5 at 1.0 V (a PMOS
 * diode's drain), iv at 1.0 V, ibias_ota at 1.1 V.
 
@@ -59,9 +60,9 @@ repeat 32
   op
   let it = -1e9*i(vtune)
   let ta = -1e9*vector(5)
-  let ta[0] = -1e9*i(vta1)
+  let ta[0] = -1e9*i(vta1)/3
   let ta[1] = -1e9*i(vta2)
-  let ta[2] = -1e9*i(vta3)
+  let ta[2] = -1e9*i(vta3)/3
   let ta[3] = -1e9*i(vta4)
   let ta[4] = -1e9*i(vta5)
   let sp = 100*(max(vecmax(ta), it) - min(vecmin(ta), it))/it

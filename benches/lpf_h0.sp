@@ -1,6 +1,8 @@
-lpf_h0: the filter's DC gain at codes 0, 16 and 31 (design review R7; make lpf_h0)
-* lpf with bias_dac; H(0) from two DC points, +-50 mV differential, so the filter's own
-* offset drops out. H(0) = 1 - go/G is a term of the gain row (0.3% in its budget).
+lpf_h0: the filter's DC gain at codes 0, 16 and 31, near zero and at full scale (make lpf_h0)
+* lpf with bias_dac. Near zero, H(0) is the chord between -50 and +50 mV, so the filter's own
+* offset drops out. At full scale (24.5 x 10 mV at the bridge) it is the chord between -245 and
+* +245 mV, where node 1 swings about 122 mV a side. The budget is 1 +- 0.3% for both. The slope
+* over the last 10 mV at either end is printed as well: it shows the compression at full scale.
 .param code = 16 rsrc = 1k
 Vdd vdd 0 {vdd}
 .include benches/lpf_fixture.inc
@@ -11,14 +13,24 @@ let worst = 0
 foreach n 0 16 31
   alterparam code = $n
   reset
-  dc Vdc -0.05 0.05 0.1
+  * 5 mV steps: -245, -235, -50, 50, 235, 245 mV are points 0, 2, 39, 59, 96, 98
+  dc Vdc -0.245 0.245 0.005
   let vo = v(outp) - v(outn)
-  let h0 = (vo[1] - vo[0]) / 0.1
-  let err = abs(h0 - 1) * 100
+  let h0 = (vo[59] - vo[39]) / 0.1
+  let hfs = (vo[98] - vo[0]) / 0.49
+  let hp = (vo[98] - vo[96]) / 0.01
+  let hm = (vo[2] - vo[0]) / 0.01
+  echo "h0_n$n = $&h0"
+  echo "h0_fs_n$n = $&hfs"
+  echo "h0_pos_n$n = $&hp"
+  echo "h0_neg_n$n = $&hm"
+  let errs = vector(2)
+  let errs[0] = abs(h0 - 1) * 100
+  let errs[1] = abs(hfs - 1) * 100
+  let err = vecmax(errs)
   if err > worst
     let worst = err
   end
-  echo "h0_n$n = $&h0"
 end
 echo "h0_err_pct = $&worst"
 .endc

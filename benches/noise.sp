@@ -1,13 +1,32 @@
-noise: input noise of the amplifier, from .noise of the unchopped chain (rows noise, noise_typ)
-* chop_en = 0 holds both choppers in phase A: bridge, chop_in, rfb around ota_fc, chop_out,
-* loaded by lpf as in the chain. .noise refers the noise at lpf's input to Vsig, in series
-* with the bridge. ngspice has no periodic noise analysis, so the chopped figure is the
+noise: input noise of the amplifier and of the chain, from .noise (rows noise, noise_typ, chain_noise)
+* Run 1, the amplifier: chop_en = 0 holds both choppers in phase A: bridge, chop_in, rfb around
+* ota_fc, chop_out, loaded by lpf as in the chain. .noise refers the noise at lpf's input to Vsig,
+* in series with the bridge. ngspice has no periodic noise analysis, so the chopped figure is the
 * square-wave demodulation estimate vn^2 = sum over k = 1,3,5,7,9 of 8/(pi^2 k^2) S(k*200 kHz),
 * S the input-referred PSD (the weights sum to 0.96 of a white floor in power).
-.param drarm = 0 tstep = 1 tedge = 1u duty = 0.5 chop = 0 code = 16
+* Run 2, the filter: a second lpf with its own bias_dac and reference, driven from its own source
+* through rsrc, at 1 kHz. It sits behind the demodulator, so its noise, flicker included, is not
+* chopped; it is referred to the bridge through the amplifier's gain of 24.5 and added in power.
+.param drarm = 0 tstep = 1 tedge = 1u duty = 0.5 chop = 0 code = 16 rsrc = 1k
 Vdd vdd 0 {vdd}
 Vbr vbr 0 {vdd}
 .include benches/chain_fixture.inc
+
+* FILTER ALONE
+Bref2 0 iref2 I = 1u*(temper + 273.15)/300.15 * min(max(v(vdd)/{vdd}, 0), 1)
+Rref2 iref2 0 50meg
+Xdac2 vdd 0 iref2 trim4 trim3 trim2 trim1 trim0 itune2 it2a it2b it2c it2d it2e iv2 ibota2 vcm2 bias_dac
+Xpota2 ibota2 ibota2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vlpf vd2 0 DC 0 AC 1
+Ecm2 cm2 0 vdd 0 0.5
+Ep2 sp2 cm2 vd2 0 0.5
+En2 sn2 cm2 vd2 0 -0.5
+Rsp2 sp2 fip {rsrc}
+Rsn2 sn2 fin {rsrc}
+Xlpf2 vdd 0 fip fin fop fon vcm2 itune2 it2a it2b it2c it2d it2e iv2 lpf
+Clp2 fop 0 10p
+Cln2 fon 0 10p
+
 .control
 set num_threads=1
 noise v(xdut.con, xdut.cop) Vsig lin 9 200k 1.8meg
@@ -19,5 +38,13 @@ let vn = sqrt(vn2) * 1e9
 let s1 = inoise_spectrum[0] * 1e9
 echo "vn_nv = $&vn"
 echo "vn_200k_nv = $&s1"
+
+noise v(fop, fon) Vlpf lin 2 1k 2k
+setplot noise3
+let vlpf = inoise_spectrum[0] * 1e9
+let vlpfbr = vlpf / 24.5
+let vchain = sqrt(noise1.vn * noise1.vn + vlpfbr * vlpfbr)
+echo "vn_lpf_bridge_nv = $&vlpfbr"
+echo "vn_chain_nv = $&vchain"
 .endc
 .end

@@ -4,7 +4,7 @@
 * two in step), because each loop is broken inside it: a 0 V probe Vp (ac in run 1) in series
 * between the loop's driving node d and its loaded node l, and a current Ip into d (ac in run 2).
 * Tv = -v(d)/v(l), Ti = (1 - i_f)/i_f with i_f = -i(Vp), T = (Tv Ti - 1)/(Tv + Ti + 2); the DC point
-* is untouched. Loops: node-1 CM (G2's sense -> loads of G1..G3), output CM (G4), master CM,
+* is untouched. Loops: node-1 CM (G3's sense -> loads of G1 and G3), output CM (G4's sense -> G2 and G4), master CM,
 * tuning (tune_amp's vtune -> the five cells' follower currents). The Vref level loop inside
 * tune_amp is not broken here. Bias: bias_dac from the bench's 1 uA PTAT iref and trim word
 * (benches/ref_trim.inc), code N = 16; its vcm feeds the cells and the input's common mode.
@@ -18,22 +18,22 @@ Xpota ibias_ota ibias_ota vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.1
 Rsp vcm vip 2k
 Rsn vcm vin 2k
 * --- lpf wiring (cells/lpf.spice) with the probes -----------------------------------------------
-XG1 vdd 0 vip vin n1p n1n vcm vtl t1 cm1l cmo1 gm_cell
-XG2 vdd 0 n1n n1p n1p n1n vcm vtl t2 cm1l cm1d gm_cell
-XG3 vdd 0 von vop n1p n1n vcm vtl t3 cm1l cmo3 gm_cell
+XG1 vdd 0 vip vin n1p n1n vcm vtl t1 cm1l cmo1 gm_cell k=3
+XG3 vdd 0 von vop n1p n1n vcm vtl t3 cm1l cm1d gm_cell k=3
 XG4 vdd 0 n1p n1n vop von vcm vtl t4 cm2l cm2d gm_cell
+XG2 vdd 0 von vop vop von vcm vtl t2 cm2l cmo2 gm_cell
 XGM vdd 0 vrp vrn vsp vsn vcm vtl t5 cmml cmmd gm_cell
 XTA vdd 0 vcm iv itune vrp vrn vsp vsn vtd tune_amp
-XC1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=15
-XC1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=15
-XC2a vop von sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
-XC2b von vop sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=28
-XCM1p cm1d n1p sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCM1n cm1d n1n sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-XCM2p cm2d vop sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-XCM2n cm2d von sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-XCMMp cmmd vsp sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-XCMMn cmmd vsn sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XC1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=90
+XC1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=90
+XC2a vop von sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=11
+XC2b von vop sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=11
+XCM1p cm1d n1p sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+XCM1n cm1d n1n sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+XCM2p cm2d vop sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCM2n cm2d von sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCMMp cmmd vsp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCMMn cmmd vsn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 Cw_n1p n1p 0 50f
 Cw_n1n n1n 0 50f
 Cw_vt vtl 0 100f

@@ -1,20 +1,3 @@
-* bias_dac -- bias of bridge_afe: mirrors of the 1 uA PTAT iref, the 5-bit corner current
-* I(N) = Iu (16 + N), Iu = 20 nA, and vcm = vdd/2.
-* iref: 1 uA sourced into the pin by the bench; the NMOS diode here holds it (5 units of
-* W/L = 2/8, 200 nA each). Every output is an NMOS sink pulling current out of the receiving
-* block's pin, all from long-L devices (output resistance, compliance down to 0.3 V).
-*   ibias_ota = 50 units  = 10 uA (10 x iref)
-*   iv        = 10 units  =  2 uA ( 2 x iref)
-*   I(N): 16 base units + binary units 1, 2, 4, 8, 16 (trim0..trim4) of 200 nA = 10 x Iu each,
-*     every unit its own instance; each unit is always on and steered by an NMOS pair either
-*     into the summing PMOS diode or to vdd (no interrupted current source; the off switch sees
-*     Vgs ~ -1 V, so at ff_hot it leaks nothing against a 200 nA unit). The sum,
-*     200 nA (16 + N) = 3.2 .. 9.4 uA, is divided by 10 in a PMOS mirror (10 units : 1 unit)
-*     into one NMOS diode, mirrored 1:1 to itune and itail1..itail5 (320 .. 940 nA each).
-*   vcm = vdd/2 from 12 equal res_high_po segments (6 + 6), ~1.6 uA at 1.8 V, with a MIM to
-*     vss against the kick of the gates it feeds.
-* No loop and no self-bias: every mirror follows iref from zero supply.
-* Current from vdd at N = 31, tt: 10 + 2 + 9.4 + 0.94 + 6 x 0.94 + 1.6 ~ 30 uA, delivered included.
 .subckt bias_dac vdd vss iref trim4 trim3 trim2 trim1 trim0 itune itail1 itail2 itail3 itail4 itail5 iv ibias_ota vcm
 
 * ---- reference diode: 5 units of 2/8 um, 200 nA each: moderate inversion (Vov ~ 80 mV),
@@ -127,14 +110,19 @@ xs4off vdd  t4n d4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xpd  nsum nsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpo  nout nsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- I(N) to six sinks, 1:1 from one NMOS diode. W/L = 8/8: Vov ~ 90 mV at 940 nA (compliance
+* ---- I(N) to ten sinks (itail1 and itail3 take three each), 1:1 from one NMOS diode. W/L = 8/8: Vov ~ 90 mV at 940 nA (compliance
 *      0.3 V with margin), sigma(Vt) 0.42 mV (< 1% between outputs), L = 8 for output
 *      resistance; separate instances ----
 xnd    nout   nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xotune itune  nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xot1   itail1 nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* itail1 and itail3: 3 x I(N) for lpf's three-wide G1 and G3, three separate units each
+xot1a  itail1 nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xot1b  itail1 nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xot1c  itail1 nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xot2   itail2 nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xot3   itail3 nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xot3a  itail3 nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xot3b  itail3 nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xot3c  itail3 nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xot4   itail4 nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xot5   itail5 nout vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -158,6 +146,6 @@ xcv  vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ---- wire load estimates (until drawn) ----
 Cw_nref  iref  vss 50f  $ wire load estimate: gate line along 126 units
 Cw_nsum  nsum  vss 20f  $ wire load estimate
-Cw_nout  nout  vss 20f  $ wire load estimate: gate line to six sinks
+Cw_nout  nout  vss 20f  $ wire load estimate: gate line to ten sinks
 Cw_vcm   vcm   vss 30f  $ wire load estimate: vcm routed to ota_fc and lpf
 .ends bias_dac

@@ -1,24 +1,3 @@
-* tune_amp: master-slave tuning loop of the Gm-C filter
-*
-* Makes vrp - vrn = Vref = iv * R_v (res_high_po, about vcm; ~ 89 mV) for the master gm_cell's
-* inputs, injects I(N)/2 against the master's output current at vsp (sink) and vsn (source), and
-* drives vtune from vsp - vsn, so that at balance the master's G * Vref = I(N)/2,
-* G = (I(N)/2) / (iv * R_v). Half the current against half the resistor keeps G where it was and
-* keeps the master's signal small: its large-signal G must equal the slaves' small-signal G at
-* every temperature, and Vref, PTAT times R_v, spans 1.75x from -40 to 105 C.
-* vtune is the gate of the PMOS sources of the five gm_cells' follower currents (lower vtune:
-* more current, larger triode gate drive, larger G).
-*
-* Ports: vdd vss vcm iv itune vrp vrn vsp vsn vtune
-*   iv    : bias_dac sinks 2 uA from this pin; it is the current through R_v (vrp -> vrn -> iv).
-*   itune : bias_dac sinks I(N) from this pin (diode-connected PMOS here).
-*   vsp, vsn : the master's vop, von (the master drives +G*Vref into vop).
-* Loops: (1) Vref level: a 5-transistor OTA compares the midpoint of R_v with vcm and drives the
-* PMOS that feeds vrp (Miller-compensated, two stages); (2) tuning: R_L across vsp-vsn turns
-* the error current into a voltage, a 5-transistor OTA integrates it on C_c at vtune.
-* Start-up: vtune high gives no follower current and G ~ 0, vsp is pulled low by the I(N)/2 sink,
-* vsn high, and the OTA drives vtune down; vtune low gives G too large and drives it up: no rest
-* at a rail.
 .subckt tune_amp vdd vss vcm iv itune vrp vrn vsp vsn vtune
 
 * --- I(N) references -------------------------------------------------------------------------
