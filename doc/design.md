@@ -101,3 +101,133 @@ cascodes, the CMFB pair as 12 interleaved instances; the PMOS unit sources. Each
 its net's metal3 track in the channel by a metal2 stub, and metal4 spines at the left join a net's
 tracks across channels. The p and n halves of each differential net sit at opposite ends of every
 track group, which cut f1p to f1n coupling from 33 to 3 fF.
+
+## lpf and gm_cell (cells/lpf.spice, cells/gm_cell.spice)
+
+We moved the damping cell to the output integrator and widened the two cells that set the band noise.
+
+| cell | input | output | width | common mode |
+|---|---|---|---|---|
+| G1 | filter input | node 1 | k = 3 | follows cm1 |
+| G3 | output, crossed | node 1 | k = 3 | its sense holds node 1 (cm1) |
+| G4 | node 1 | output | 1 | its sense holds the output (cm2) |
+| G2 | output, crossed | output | 1 | follows cm2 |
+| master | Vref | tune_amp | 1 | its own (cmm) |
+
+- H(s) = G1 G4 / (C1 C2 s^2 + C1 G2 s + G3 G4), H(0) = (G1/G3)(1 - 2 go/G), Q = sqrt(3 C2/C1).
+- C1 = 180 units of 1.25 pF (225 pF), C2 = 22 units (27.5 pF) plus 5 pF of load and 2 pF of the cm2
+  pair. C1 is below 6 C2 because the output node also carries the input capacitance of G2 and G3
+  and the Miller pairs. At tt, N = 16: fc 11.17 kHz, f0 11.16 kHz, Q 0.708, H(0) 0.99925 (lpf_ac at tt,
+  during the redesign). The first filter gave 11.07 kHz and Q 0.711.
+- gm_cell takes a parameter k (default 1). Every width, nf and junction area scales by k, and every
+  res_high_po keeps w = 0.35 with its length divided by k, so the conductance scales by k and all
+  node voltages stay put. bias_dac feeds 3 x I(N) on itail1 and itail3 from three separate 8/8
+  sinks each. The triode XMR and the follower XMF are m = k copies of the one-wide device (see
+  failure 3). The filter keeps five gm_cell instances.
+- Miller caps of the common-mode loops: node 1 64 x 64 um (8.2 pF a side), output 45 x 45 um,
+  master 50 x 50 um.
+- Supply current of lpf with bias_dac at tt, N = 16: 97.7 uA, against 65.8 uA for the first
+  filter (+32 uA).
+
+## gm_cell sizes (second phase)
+
+| device | first cut | now | reason |
+|---|---|---|---|
+| upper input channel XM1/XM2 | 80/3 nf 4 | 320/3 nf 16 | W/L 48 times the lower channel's, so the lower one saturates (self-cascode gain) |
+| lower input channel XM1B/XM2B | 20/12 | 40/18 | lower Vdsat; 720 um^2 for flicker; lowers s1 and x1 so the upper channel keeps Vds at full scale |
+| loads XML, sense diodes XMDB/XMDA, pin XMPB/XMPN | 3/12 | 9/12 | Vdsat 0.31 -> 0.19 V at ss_hot, N = 31, so the loads stay saturated with room left for the cascodes |
+| cascodes XMC | 16/2 nf 8 | 32/4 nf 16 | gm/gds 28 -> 75 at ss_hot, N = 31 |
+| cascode bias XMBC, XMBC2 | 1/8 + 1/8 | 1/6.5 + 1/6.5 | gives the cascodes 0.343 V at balance at ss_hot, N = 31 (R12 asks 0.32) |
+| tail units, NMOS reference, bias and sense sinks | 8/16 | 10/20 | 1.56x the area for flicker at the same W/L and headroom (filter noise 10.31 -> 9.45 at ss_hot) |
+
+Op point of G4 at ss_hot, N = 31 (an operating-point deck of G4 alone, run during the redesign and not committed): cascode Vsd 0.343 V (Vdsat 0.173),
+loads 0.350 V (Vdsat 0.191), tails 0.219 V (Vdsat 0.127). At ff_cold, N = 0 the loads keep
+0.181 V against Vdsat 0.082.
+
+Noise at 1 kHz at ss_hot (lpf_noise, before the last tail change): tails of G1 and G3 63% (flicker 26%, channel thermal 25%, their resistors
+12%), loads of G1 and G3 18%, G2 and G4 together about 8%, the triodes 5%. The output node's two
+cells count little, as planned.
+
+### gm_cell principle (first cut; the sizes since changed are in the table above)
+gm_cell: triode-degenerated transconductor for the Gm-C biquad (four slaves and the master)
+
+i(vop) = +G (vip - vin) delivered into vop, the same drawn from von; G ~ 1/(Rtri + 2/gm1).
+NMOS-lvt input pair with split tails, source degeneration by one symmetric NMOS-lvt triode
+device whose gate drive is referenced to the pair's own source common mode (a PMOS follower
+from the midpoint of a poly divider across the sources; vtune sets the follower's current);
+PMOS cascoded loads whose gates are cmc; a two-pair output common-mode sense whose output
+(its diode node) is the port cmo.
+
+Ports: vdd vss vip vin vop von vcm vtune ibias cmc cmo
+  ibias : bias_dac sinks I(N) from this pin (diode-connected PMOS here). Tails 4 x I(N) a side.
+  vtune : gate of the PMOS source of the follower current (tune_amp's output, common to the
+          five cells); lower vtune gives larger G.
+  cmc   : gate of the PMOS loads (input); the load currents follow cmc.
+  cmo   : output of this cell's own CM sense (a diode-connected PMOS). A cell that holds a node
+          ties cmo to cmc; a cell that only follows the node's sensing cell ties its cmc to the
+          sensing cell's and leaves its cmo on a private net. Port added to the plan's list:
+          one CM sense per node (review R3) needs the sense output separable from the load gates.
+
+Input pair type: at ss_cold (vdd 1.62 V, input CM 0.81 V) a PMOS-lvt source follower sits at
+vg + 0.67 V, above vdd at the +225 mV peak; the NMOS-lvt pair (body = source) sits about
+0.6 V under its gate at N = 31 (sources ~ 0.2 V at ss_cold), so the tails' headroom at the
+-225 mV peak is the linear range's limit there (see the HD3 line).
+Mirrors use one finger size per type (PMOS-lvt W=3 L=12, NMOS W=8 L=16) so that ratios are
+counts: the kit's narrow-width Vt shift otherwise moves a 1:16 ratio by a factor of 3.
+Noise (design review R8): each split tail's transconductance is about 13 G, and its noise current
+goes straight into the differential output; so do the loads'. Every tail unit, load unit and
+the mirrors they copy carry res_high_po source degeneration (80 kOhm on the NMOS units, 160 kOhm
+on the PMOS-lvt ones) and long channels, which cut their gm, and with it their flicker and
+thermal current, by about 1 + gm*Rs; the pair's lower channel is 20/12 for its own flicker.
+Single cell at tt, G = 3.56 uS: 231 nV/rtHz at 1 kHz (noise excess 11.4 over 4kT/G, from 183
+before), 189 at 10 kHz, G/go 57 dB. The loads' degeneration is held to 160 kOhm: at 320 kOhm
+the output CM loop's second pole (the loads' gm from cmc over the output load) fell to about
+150 kHz, and the drop left the cascodes no room at ss_hot, N = 31; the loads' noise is a small
+share either way.
+Current at tt, N = 16: 11 x I(N) ~ 7.0 uA (tails 8, pin 1, reference 0.5, sense 1, cascode 0.5)
+plus the follower's ~0.5 uA: about 7.5 uA in all.
+
+## bias_dac (cells/bias_dac.spice)
+
+Since the second phase itail1 and itail3 carry 3 x I(N) from three separate 8/8 sinks each.
+
+bias_dac -- bias of bridge_afe: mirrors of the 1 uA PTAT iref, the 5-bit corner current
+I(N) = Iu (16 + N), Iu = 20 nA, and vcm = vdd/2.
+iref: 1 uA sourced into the pin by the bench; the NMOS diode here holds it (5 units of
+W/L = 2/8, 200 nA each). Every output is an NMOS sink pulling current out of the receiving
+block's pin, all from long-L devices (output resistance, compliance down to 0.3 V).
+  ibias_ota = 50 units  = 10 uA (10 x iref)
+  iv        = 10 units  =  2 uA ( 2 x iref)
+  I(N): 16 base units + binary units 1, 2, 4, 8, 16 (trim0..trim4) of 200 nA = 10 x Iu each,
+    every unit its own instance; each unit is always on and steered by an NMOS pair either
+    into the summing PMOS diode or to vdd (no interrupted current source; the off switch sees
+    Vgs ~ -1 V, so at ff_hot it leaks nothing against a 200 nA unit). The sum,
+    200 nA (16 + N) = 3.2 .. 9.4 uA, is divided by 10 in a PMOS mirror (10 units : 1 unit)
+    into one NMOS diode, mirrored 1:1 to itune and itail1..itail5 (320 .. 940 nA each).
+  vcm = vdd/2 from 12 equal res_high_po segments (6 + 6), ~1.6 uA at 1.8 V, with a MIM to
+    vss against the kick of the gates it feeds.
+No loop and no self-bias: every mirror follows iref from zero supply.
+Current from vdd at N = 31, tt: 10 + 2 + 9.4 + 0.94 + 6 x 0.94 + 1.6 ~ 30 uA, delivered included.
+
+## tune_amp (cells/tune_amp.spice)
+tune_amp: master-slave tuning loop of the Gm-C filter
+
+Makes vrp - vrn = Vref = iv * R_v (res_high_po, about vcm; ~ 89 mV) for the master gm_cell's
+inputs, injects I(N)/2 against the master's output current at vsp (sink) and vsn (source), and
+drives vtune from vsp - vsn, so that at balance the master's G * Vref = I(N)/2,
+G = (I(N)/2) / (iv * R_v). Half the current against half the resistor keeps G where it was and
+keeps the master's signal small: its large-signal G must equal the slaves' small-signal G at
+every temperature, and Vref, PTAT times R_v, spans 1.75x from -40 to 105 C.
+vtune is the gate of the PMOS sources of the five gm_cells' follower currents (lower vtune:
+more current, larger triode gate drive, larger G).
+
+Ports: vdd vss vcm iv itune vrp vrn vsp vsn vtune
+  iv    : bias_dac sinks 2 uA from this pin; it is the current through R_v (vrp -> vrn -> iv).
+  itune : bias_dac sinks I(N) from this pin (diode-connected PMOS here).
+  vsp, vsn : the master's vop, von (the master drives +G*Vref into vop).
+Loops: (1) Vref level: a 5-transistor OTA compares the midpoint of R_v with vcm and drives the
+PMOS that feeds vrp (Miller-compensated, two stages); (2) tuning: R_L across vsp-vsn turns
+the error current into a voltage, a 5-transistor OTA integrates it on C_c at vtune.
+Start-up: vtune high gives no follower current and G ~ 0, vsp is pulled low by the I(N)/2 sink,
+vsn high, and the OTA drives vtune down; vtune low gives G too large and drives it up: no rest
+at a rail.

@@ -78,3 +78,15 @@ plain ngspice block decks at the corner named, unless a `signoff sim` bench is n
 | stb printed pm_cm_deg = 424 to 432 on the extracted ota_fc | cph unwraps from the lowest frequency and gained a full turn: a margin read from it passes whatever it is | stb folds both margins into (-180, 180] |
 | dc_gain read 25.167 at ss_cold after chop_out against 24.751 at the OTA outputs | the chain's operating point falls back to a transient one there; chop_out's small-signal state after it is not the settled one | the bench reads the amplifier's own outputs (aop - aon); the operating points are treated in the design review |
 | The estimated wire loads were far low | extracted f1p/f1n 107/113 fF against 15, vop/von 72/95 against 20, vcms/vcmr about 140 against 5 | the estimates stay only for drawn blocks run as schematics (cells/wires/); the chain runs the extracted netlists |
+
+## The filter for the chain's noise (second phase, R9)
+
+Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic during the redesign.
+
+| what failed | cause | fix |
+|---|---|---|
+| H(0) 0.667% off at ss_hot, N = 31 (lpf_h0) with the first-cut cell in the new topology | go of about 26 nS a side against G of about 5.2 uS: the PMOS cascode (16/2) at 0.278 V with gm/gds 28, the lower input channel in triode | attempts at ss_hot, N = 31: upper channel 160/3 (0.499%); with 6/12 loads and 24/3 cascodes (0.284%); a 1/6 + 1/6 bias diode gave the cascodes 0.367 V but the loads left saturation (0.364%); 320/3 over 40/12 (0.203%). Kept: 320/3 over 40/18, 9/12 loads, 32/4 cascodes, 1/6.5 + 1/6.5 diode: 0.25% worst over the five corners, cascodes at 0.343 V |
+| H(0) at +-245 mV: the slope over the last 10 mV 0.81 to 0.93% low at ss_hot | in G1 and G4 the rising input drives the falling output, and at full scale the upper input channel keeps only 0.070 V of Vds at N = 0 | the 40/18 lower channel lowers its source; the full-scale chord is within 0.25%. The end slope is still 1.09% low at ff_hot, N = 0 (printed by lpf_h0 as a linearity figure) |
+| cutoff 8.97% at ff with three-wide triode and follower devices: Q 0.735 at -40 C and 0.707 at 105 C | the kit's narrow-width effect differs between a one-wide and a three-wide device, so G3/G2 moved 8% with temperature | the triode and the follower are k copies of the one-wide device; C1 cut from 245 to 225 pF to bring Q back to 0.707 at tt. Cutoff now 9.49% at ff, of which 5% is the code step at N = 4 |
+| node 1's CM loop 33 to 42 deg with the 1 pF Miller pair | cm1 now steers six cells' loads | 64 x 64 um pair (64.5 deg at ff_hot); the output pair 36 to 45 um (58.9 to 69.4 deg), the master's 45 to 50 um (61.8 deg) |
+| filter_noise 10.31 nV/rtHz at ss_hot after the previous fix | the three-wide cells' G had been 9% above 3 G | attempts: 120 kOhm tail resistors (9.32, H(0) 0.33%), 10/20 tail units (9.76), 10/20 units on 93 kOhm (9.45, but the tuning loop kept 14 deg at ss_cold and the noise bench read 97.8). Kept: 10/20 units on 80 kOhm, 9.76 |
