@@ -10,6 +10,7 @@ noise: input noise of the amplifier and of the chain, from .noise (rows noise, n
 .param drarm = 0 tstep = 1 tedge = 1u duty = 0.5 chop = 0 code = 16 rsrc = 1k
 Vdd vdd 0 {vdd}
 Vbr vbr 0 {vdd}
+.include benches/leaves.inc
 .include benches/chain_fixture.inc
 
 * FILTER ALONE
