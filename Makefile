@@ -45,13 +45,13 @@ lpf_noise: setup  # R8: lpf with bias_dac, noise referred to the bridge, at tt a
 	$(SIM) lpf_noise --corner ss_hot
 
 clockstop: setup  # clk and clkb held 50 us in each of four states, then restarted: tt and ss_cold
-	$(SIM) clockstop --corner tt,ss_cold --at state=0,1,2,3 --out build/clockstop
+	$(SIM) clockstop --corner tt,ss_cold --at state=0,1,2,3 -j 4 --out build/clockstop
 
 # Crossings that the sign-off corners leave out (benches/crossings.toml; not run by CI)
 XCORNERS := tt,ss_cold_rctyp,ff_hot_lv,ss_rclow_lv,ss_rclow_hv,ff_rchigh_lv,ff_rchigh_hv
-XBENCHES := chop dac ota_ol stb lpf_ac trim
+XBENCHES := chop dac ota_ol stb dc_gain lpf_ac trim
 crossings: setup layout wires
-	@set -e; for b in $(XBENCHES); do signoff sim benches/crossings.toml $$b --corner $(XCORNERS) --out build/crossings/$$b; done
+	@set -e; for b in $(XBENCHES); do signoff sim benches/crossings.toml $$b --corner $(XCORNERS) -j 3 --out build/crossings/$$b; done
 
 blocks: setup     # block benches at typical: choppers, bias DAC, the OTA loaded by rfb, the filter
 	$(SIM) chop --corner tt

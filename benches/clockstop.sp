@@ -1,8 +1,8 @@
 clockstop: the chopper clock stopped for 50 us in a static state, then restarted (make clockstop)
 * A 5.00 mV bridge signal (3.911 ohm on one arm at 1.8 V) steps in at 5 us and the chain, chopped
-* at code 16, settles for 95 us (the operating point is taken without the signal: at ss_cold it
-* is ngspice's transient fallback, and a signal already in it left the output at 60% of its level
-* 60 us later). From 100 to 150 us clk and clkb are held in one of the four
+* at code 16, settles for 245 us: the filter's step overshoots by about 4% and comes within 0.1%
+* of its final level only after about 200 us at tt. From 250 to 300 us clk and clkb are held in
+* one of the four
 * states a clock source can leave: state 0 clk low and clkb high, 1 clk high and clkb low,
 * 2 both low, 3 both high. Hold and release fall where clkraw is low (multiples of 5 us), with
 * 2 ns edges. The record runs 200 us past the restart. clockstop_post.py prints the output
@@ -14,7 +14,7 @@ Vdd vdd 0 {vdd}
 Vbr vbr 0 {vdd}
 .include benches/chain_fixture.inc
 * after the fixture, so that these values are the ones taken
-.param tstop = 100u trestart = 150u
+.param tstop = 250u trestart = 300u
 .param clkhold = {state - 2*floor(state/2)}
 .param clkbhold = {1 - abs(clkhold - floor(state/2))}
 Vtstop tstopn 0 {tstop}
@@ -23,7 +23,7 @@ Vtrestart trestartn 0 {trestart}
 .save v(outp) v(outn) v(dvoc) v(tstopn) v(trestartn) v(clk) v(clkb)
 .control
 set num_threads=1
-tran 100n 350u 0 100n
+tran 100n 500u 0 100n
 let dv = v(dvoc)[0] * 1e3
 echo "dvoc_mv = $&dv"
 let t0 = v(tstopn)[0] * 1e6

@@ -1,0 +1,181 @@
+Design review
+=============
+
+The plan was reviewed twice before design work: the first review gave findings R1 to R8, a
+second reading of the first cut gave S1 to S4, and the second-phase plan (the chain's whole
+noise, the drawn core, CI time) gave R9 to R18. Each finding below has its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it, with its state.
+
+A run written ``BENCH at C`` is ``signoff sim signoff/bridge_afe.toml BENCH --corner C``; "CI"
+is the ``signoff run`` of ``.ci/run`` named in the README's results. Figures are on the
+schematic unless marked layout.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 24 12
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - state
+   * - R1
+     - a current-tuned degenerated Gm cell cannot meet linearity, trim range and temperature
+       together: at ss the code rails at 31
+     - serious
+     - master-slave tuning (a fifth gm_cell and tune_amp set vtune so that G = I(N)/Vref)
+     - trim bench, rows cutoff and trim_steps at five corners; stb_lpf breaks the tuning loop
+     - met: cutoff 6.31 to 9.49% over the five corners, 5 measurements, fc(0) at most 7.79 kHz and fc(31) at least 12.42 kHz (trim at five corners, schematic, new filter); CI figure in the README
+   * - R2
+     - full scale plus the chopped OTA offset overdrives G1; its cubic term rectifies the
+       square wave and lowers the gain
+     - serious
+     - G1 linear range and its compression in the gain budget; OTA offset sigma <= 1.5 mV
+     - ``make overload``: overload at ss_cold (+10 mV), lpf_overload at ss_cold (245 mV +- 128 mV
+       at 200 kHz, budget 0.4%)
+     - open: lpf_overload +1.30% at ss_hot, +1.30% at tt, -0.58% at ss_cold, -0.12% at ff_hot, -0.53% at ff_cold against 0.4% (new filter, five corners); the chain at +10 mV: gain 24.498 at ss_cold and 24.529 at ss_hot at +10 mV, settled in 53.3 and 56.0 us (overload on the drawn core, new filter); on signoff/pending
+   * - R3
+     - three common-mode loops on filter node 1 fight through their sense offsets
+     - serious
+     - one common-mode sense per node
+     - stb_lpf: every CM loop and the tuning loop of the whole lpf, row pm_lpf
+     - met: pm_lpf 61.8 to 66.5 deg over five corners (stb_lpf, new filter)
+   * - R4
+     - rfb's matching area gives Rf a distributed lag that eats the OTA's phase margin
+     - serious
+     - Cf (MIM) across each Rf; Rin 253 um^2
+     - stb, rows pm_dm and pm_cm at five corners; ota_fc configuration on the drawn block
+     - met: with ota_fc and rfb both drawn, stb gives pm_dm 65.6 to 75.1 and pm_cm 63.8 to 71.7 deg (worst ff_cold; a configuration of bridge_afe with the three layout keys, before the new filter, which stb does not include)
+   * - R5
+     - the step bench would divide by a nominal 5 mV at 1.62 and 1.98 V
+     - serious
+     - divide by dvoc from the bench's own vdd and arms
+     - tests/test_step_dvoc.py (pytest)
+     - met: 4.50 mV at 1.62 V, 5.50 mV at 1.98 V
+   * - R6
+     - the filter's unchopped offset garbles a trim read from one level
+     - serious
+     - A(DC) from a +V and a -V level of one transient
+     - tests/test_trim_measure.py adds 20 mV of output offset and gets the same code
+     - met (pytest)
+   * - R7
+     - the filter's DC gain is 1 - go/G and moves with corner and code
+     - moderate
+     - cascoded cells, G/go >= 50 dB (57 dB after R12)
+     - ``make lpf_h0``: H(0) at N = 0, 16, 31 at ss_hot and ff_cold, also at +-245 mV input
+       (budget 1 +- 0.3%)
+     - met: h0_err_pct 0.076 to 0.250% over five corners at N = 0, 16, 31, near zero and as the +-245 mV chord (lpf_h0); the end slope at full scale is 1.09% low at ff_hot, N = 0 (printed, not budgeted)
+   * - R8
+     - the filter's noise line was not reachable as sized
+     - serious
+     - split degenerated tails and loads, then R9
+     - lpf_noise at tt and ss_hot, the project's row filter_noise (<= 10 nV/rtHz)
+     - met: filter_noise 7.20 at tt and 9.76 at ss_hot (noise bench, new filter)
+   * - R9
+     - the chain's input noise is the amplifier's and the filter's together: 27.4 nV/rtHz at tt
+       and 34.4 at ss_hot on the first filter
+     - serious
+     - damping moved to the output integrator, G1 and G3 three cells wide, C1 = 6 C2
+     - noise prints vn_chain_nv; the project's row chain_noise (<= 30) at five corners
+     - met: vn_chain_nv 17.98 to 26.90 over five corners on the schematic (noise); CI figure on the drawn core in the README
+   * - R10
+     - the gain and noise rows are owed on the drawn core
+     - serious
+     - chop_in, ota_fc and rfb drawn by Magic scripts; each has its own analog configuration,
+       and bridge_afe runs on their extracted netlists
+     - signoff run on signoff/chop_in.toml, ota_fc.toml and rfb.toml (DRC, LVS, one row each);
+       bridge_afe.toml with the three layout keys
+     - built: signoff/chop_in.toml, ota_fc.toml and rfb.toml each ended SIGNOFF PASS (DRC 0, LVS matched; noise 17.23 to 25.07 nV/rtHz, pm_dm 72.6 to 81.5 deg, gain 24.740 to 24.818); areas in the README
+   * - R11
+     - CI time grows past 30 minutes with extraction
+     - moderate
+     - KLU in the chain transients, shorter settling before the step, five filter cells kept
+     - CI time per bench in the README
+     - see the README: CI_TIME
+   * - R12
+     - moving the damping to the output doubles the filter's DC-gain error: H(0) = 1 - 2go/G
+     - serious
+     - G/go >= 57 dB at ss_hot, N = 31, with >= 0.32 V across the cascodes
+     - lpf_h0 at ss_hot and ff_cold, N = 0, 16, 31, near zero and at +-245 mV
+     - met: cascodes at 0.343 V at ss_hot, N = 31 (an operating-point deck of G4, not committed); h0_err_pct 0.250% worst
+   * - R13
+     - four more gm_cell instances would add 37% to the chain's devices and eat CI time
+     - serious
+     - G1 and G3 are k-wide cells, one instance each: the filter keeps five cells
+     - cells/lpf.spice (five gm_cell instances); CI time in the README
+     - met: five gm_cell instances
+   * - R14
+     - the offset deck cannot drop the filter: G1 alone has no bias without lpf's loops
+     - serious
+     - the offset deck keeps lpf; time is won elsewhere
+     - benches/offset.sp includes the whole chain
+     - met
+   * - R15
+     - k = 2 misses the filter_noise row (11.8 nV/rtHz at ss_hot)
+     - moderate
+     - k = 3
+     - lpf_noise at ss_hot
+     - met: 9.76 nV/rtHz at ss_hot with k = 3
+   * - R16
+     - drawn blocks run as schematics without wire loads in other blocks' configurations
+     - moderate
+     - each drawn block's estimated loads are in cells/wires/CELL.spice, which ``make wires``
+       inserts into the simulation-only copy build/sim/CELL.spice; LVS reads cells/CELL.spice
+     - the analog configurations name the sim copies of the other drawn blocks
+     - met: the three analog configurations list only their own block; benches/leaves.inc includes build/sim copies of the others
+   * - R17
+     - ABABA over BABAB is not a common centroid
+     - serious
+     - six input instances a side, ABABAB over BABABA
+     - cells/ota_fc.spice and layout/ota_fc.tcl; LVS in signoff/ota_fc.toml
+     - met: LVS matched with six instances a side and their dummies
+   * - R18
+     - rfb holds 66 units, not 58, and Rin at the centre matches Rf only against a linear
+       gradient
+     - serious
+     - 66 units and two dummies in one row, Rin's units spread through Rf's
+     - layout/rfb.tcl; LVS in signoff/rfb.toml
+     - met: LVS matched, 68 units in one row, Rin at s = 4, 12, 20, 28 of each side
+   * - S1
+     - one folded-cascode stage driving Rf + Rin cannot give 86 dB
+     - serious
+     - class-A second stage with Miller RC compensation
+     - ota_ol, the project's row ota_gain (>= 86 dB with rfb as load)
+     - met: ota_gain OTA_GAIN
+   * - S2
+     - the start-up row cannot see the tuning loop resting at a rail
+     - serious
+     - powerup prints tune_err_mv, held by the project's row startup_tune (<= 10 mV)
+     - powerup at five corners
+     - met: startup_tune 0.63 to 1.73 mV over five corners (powerup, new filter, schematic); CI figure in the README
+   * - S3
+     - no duty limit on clk: 49/51% gives 90 uV of residual offset
+     - serious
+     - clk duty 50 +- 0.3% in the port table; the offset bench runs at 50.3%
+     - offset, 12 samples at each corner
+     - met: OFFSET_FIG
+   * - S4
+     - cfg_load could miss a trim word or load the wrong one
+     - serious
+     - pulse and hold rules on cfg_load
+     - afe_ctrl's logic bench (not built: signoff/pending)
+     - open, afe_ctrl not built
+
+Operating points
+----------------
+
+OPPOINT
+
+Crossings
+---------
+
+CROSSINGS
+
+Clock stopped
+-------------
+
+CLOCKSTOP

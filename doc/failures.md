@@ -90,3 +90,10 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 | cutoff 8.97% at ff with three-wide triode and follower devices: Q 0.735 at -40 C and 0.707 at 105 C | the kit's narrow-width effect differs between a one-wide and a three-wide device, so G3/G2 moved 8% with temperature | the triode and the follower are k copies of the one-wide device; C1 cut from 245 to 225 pF to bring Q back to 0.707 at tt. Cutoff now 9.49% at ff, of which 5% is the code step at N = 4 |
 | node 1's CM loop 33 to 42 deg with the 1 pF Miller pair | cm1 now steers six cells' loads | 64 x 64 um pair (64.5 deg at ff_hot); the output pair 36 to 45 um (58.9 to 69.4 deg), the master's 45 to 50 um (61.8 deg) |
 | filter_noise 10.31 nV/rtHz at ss_hot after the previous fix | the three-wide cells' G had been 9% above 3 G | attempts: 120 kOhm tail resistors (9.32, H(0) 0.33%), 10/20 tail units (9.76), 10/20 units on 93 kOhm (9.45, but the tuning loop kept 14 deg at ss_cold and the noise bench read 97.8). Kept: 10/20 units on 80 kOhm, 9.76 |
+
+## Design-review benches (second phase)
+
+| what failed | cause | fix |
+|---|---|---|
+| clockstop read "not recovered" at every state at ss_cold, gain 14.5 before the stop | the signal was in the operating point, which at ss_cold was ngspice's transient fallback; the output was still rising 60 us later | the signal steps in at 5 us, after the operating point |
+| clockstop read "not recovered" at tt, 2.4% above the final level before the stop, with the output during the stop no different from its path without one | the reference fell in the filter's step overshoot (about 4%) and its slow tail, which comes within 0.1% only about 200 us after the step | the stop starts 245 us after the step |
