@@ -173,7 +173,88 @@ OPPOINT
 Crossings
 ---------
 
-CROSSINGS
+The five sign-off corners leave out some crossings of the specification's ranges. We ran each
+block's shortest bench once at each of them with ``make crossings`` (benches/crossings.toml, not
+read by CI), on the second-phase filter, with the drawn blocks as their schematics plus
+estimated wire loads, on 2026-12-23. Every block worked at every crossing and every figure that
+a row holds stayed inside its limit, so no case was added as a row and none went on the pending
+list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 12 22
+
+   * - crossing
+     - chop_in Ron (ohm)
+     - ota_ol gain (dB)
+     - stb pm_dm / pm_cm (deg)
+     - dc_gain (V/V)
+     - lpf_ac fc at N = 16 (kHz), Q
+     - trim error (%), code
+     - trim range fc(0) / fc(31) (kHz)
+   * - tt, 1.8 V, 27 C
+     - 13.8
+     - 101.0
+     - 79.6 / 74.3
+     - 24.803
+     - 11.16, 0.707
+     - 7.17, 12
+     - 5.72 / 16.18
+   * - ss, 1.62 V, -40 C, res and cap typical
+     - 58.2
+     - 102.3
+     - 79.8 / 74.5
+     - 24.684
+     - 11.39, 0.711
+     - 4.87, 13
+     - 5.64 / 15.94
+   * - ff, 1.62 V, 105 C, res and cap low
+     - 17.3
+     - 92.1
+     - 76.2 / 71.4
+     - 24.736
+     - 13.75, 0.718
+     - 4.91, 6
+     - 7.39 / 20.89
+   * - ss, 1.62 V, -40 C, res and cap low
+     - 58.2
+     - 102.1
+     - 75.8 / 71.9
+     - 24.589
+     - 15.19, 0.730
+     - 7.20, 5
+     - 7.58 / 21.18
+   * - ss, 1.98 V, -40 C, res and cap low
+     - 11.0
+     - 105.6
+     - 75.4 / 71.3
+     - 24.720
+     - 16.12, 0.732
+     - 7.90, 4
+     - 7.98 / 22.11
+   * - ff, 1.62 V, 105 C, res and cap high
+     - 17.3
+     - 92.1
+     - 83.5 / 75.9
+     - 24.859
+     - 7.97, 0.689
+     - 5.29, 22
+     - 4.27 / 12.23
+   * - ff, 1.98 V, 105 C, res and cap high
+     - 9.8
+     - 98.1
+     - 83.7 / 76.3
+     - 24.881
+     - 8.27, 0.691
+     - 6.85, 20
+     - 4.50 / 12.76
+
+Limits these figures are read against: ota_gain >= 86 dB, pm_dm and pm_cm >= 60 deg, the gain
+24.5 +- 3%, cutoff error <= 10% in at most six measurements, and a trim range that brackets
+10 kHz (fc(0) <= 9 kHz, fc(31) >= 11 kHz). The passive crossings move the untrimmed corner
+from 8.0 to 16.1 kHz and Q from 0.689 to 0.732; the trim takes both ends in. The bias DAC ran
+at every crossing (bench dac): its currents follow the PTAT reference and the process, and it
+stayed monotonic.
 
 Clock stopped
 -------------
