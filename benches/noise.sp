@@ -12,6 +12,13 @@ Vdd vdd 0 {vdd}
 Vbr vbr 0 {vdd}
 .include benches/leaves.inc
 .include benches/chain_fixture.inc
+* OPERATING POINT
+* The clocks are held static from the start (as at t = 0), which with chop_en = 0 changes no
+* device's state. Where Newton, gmin and source stepping fail (ss_cold), ngspice's transient
+* operating point then runs 400 us instead of 10 us: the 10 us one left the filter's
+* common-mode senses near 2.7 V, and the 400 us one equals the end of a 600 us transient
+* within 0.03 mV on every analog node (doc/design_review.rst, Operating points).
+.param tstop = 0.5n trestart = 1 clkhold = 0 clkbhold = 1
 
 * FILTER ALONE
 Bref2 0 iref2 I = 1u*(temper + 273.15)/300.15 * min(max(v(vdd)/{vdd}, 0), 1)
@@ -30,6 +37,7 @@ Cln2 fon 0 10p
 
 .control
 set num_threads=1
+optran 1 1 1 1u 400u 0
 noise v(xdut.con, xdut.cop) Vsig lin 9 200k 1.8meg
 setplot noise1
 let s = inoise_spectrum * inoise_spectrum

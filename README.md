@@ -84,10 +84,14 @@ run.
 - `make sim` runs the main job: the whole chain at typical (tt, 1.8 V, 27 C) amplifies a bridge
   step, and prints its gain, settling time and the bridge's step.
 - `make test` passes the tests: it sets up a Python venv (numpy, scipy, pytest), runs the
-  known-answer tests with pytest, then `signoff run` on each configuration in signoff/. This is
-  what CI (`.ci/run`) runs; CI then prints signoff/pending.
+  known-answer tests with pytest, draws the three drawn blocks (`make layout`, Magic scripts into
+  build/gds), then runs `signoff run` on each configuration in signoff/. This is what CI
+  (`.ci/run`) runs; CI then prints signoff/pending.
 
-Both set up what they need themselves. The machine needs ngspice and `signoff`.
+Both set up what they need themselves. The machine needs ngspice, Magic (with the kit's
+sky130A set-up under $PDK_ROOT) and `signoff`. Longer runs for the design review are make
+targets (`overload`, `lpf_h0`, `lpf_noise`, `clockstop`, `crossings`, `blocks`), recorded in
+doc/design_review.rst.
 
 ## Sign-off
 
@@ -107,16 +111,18 @@ and best figure; the part is not signed off while it says OPEN.
 | clk, clkb | in | complementary 200 kHz chopping clock, CMOS levels, **duty 50 +- 0.3%**: the residual offset is the OTA's offset times the demodulator's duty error, so the offset figure holds only within this limit (the offset bench runs at 50.3%) |
 | chop_en | in | 1 chops; 0 holds both choppers in phase A (the unchopped amplifier, for test) |
 | iref | in | 1 uA PTAT current sourced into the pin |
-| trim4..trim0 | in | corner code N, 0 to 31 (trim4 the MSB); the control logic afe_ctrl, not built yet, will hold it |
+| trim4..trim0 | in | corner code N, 0 to 31 (trim4 the MSB); the control logic afe_ctrl, not built yet, will hold it. The planned loading rule: cfg_load high and the word stable for at least three clk periods, and at least three periods low between loads |
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
-| cells/ | one subcircuit a file: leaves chop_in, ota_fc, rfb, chop_out, gm_cell, tune_amp, bias_dac; parents lpf and bridge_afe |
+| cells/ | one subcircuit a file: leaves chop_in, ota_fc, rfb, chop_out, gm_cell, tune_amp, bias_dac; parents lpf and bridge_afe; cells/wires/ holds the estimated wire loads of the drawn blocks, for their schematics run in other blocks' configurations |
+| layout/ | one Magic script a drawn block (chop_in, ota_fc, rfb) on the kit's device generators |
 | benches/ | ngspice decks of the sign-off benches and of the design-review runs; fixtures shared by them |
 | trim/ | the production trim: measure.py (r(N) = A(10 kHz)/A(DC) from one transient), search.py (binary search, at most six measurements), run.py (the trim bench) |
 | afe/ | measurement code shared by the trim and the benches' post scripts |
 | tests/ | pytest known-answer tests; tests/cases/ holds the inputs they write |
-| signoff/ | the configuration, the copy of the locked limits, and pending |
-| doc/ | review.md (the design review's findings and the runs that answer them), failures.md |
+| signoff/ | the configurations (bridge_afe, and one a drawn block), the copies of the locked limits, and pending |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
+| doc/ | design_review.rst (the findings and the runs that answer them), design.md (notes on each block), failures.md, plots/ with their scripts |
