@@ -31,7 +31,7 @@ pytest: setup
 signoff: setup layout wires
 	@set -e; for cfg in $(CONFIGS); do echo "== signoff run $$cfg"; signoff run $$cfg; done
 
-# Longer runs for the design review, recorded in doc/review.md (failures too).
+# Longer runs for the design review, recorded in doc/design_review.rst (failures too).
 overload: setup   # R2: +10 mV full scale at ss_cold; lpf driven with 245 mV +- 128 mV at 200 kHz
 	$(SIM) overload --corner ss_cold
 	$(SIM) lpf_overload --corner ss_cold

@@ -95,7 +95,7 @@ Findings
      - moderate
      - KLU in the chain transients, shorter settling before the step, five filter cells kept
      - CI time per bench in the README
-     - see the README: CI_TIME
+     - measured: the README gives the CI time and each bench's time
    * - R12
      - moving the damping to the output doubles the filter's DC-gain error: H(0) = 1 - 2go/G
      - serious
@@ -145,7 +145,7 @@ Findings
      - serious
      - class-A second stage with Miller RC compensation
      - ota_ol, the project's row ota_gain (>= 86 dB with rfb as load)
-     - met: ota_gain OTA_GAIN
+     - met on the schematic: 89.5 to 103.3 dB (CI run of 1d020e2); 92.1 dB worst at the crossings; the drawn core's figure is in the README's results
    * - S2
      - the start-up row cannot see the tuning loop resting at a rail
      - serious
@@ -157,7 +157,7 @@ Findings
      - serious
      - clk duty 50 +- 0.3% in the port table; the offset bench runs at 50.3%
      - offset, 12 samples at each corner
-     - met: OFFSET_FIG
+     - met on the schematic: mean +- 3 sigma within -27.1 to +27.5 uV (CI run of 1d020e2); the drawn core's figure is in the README's results
    * - S4
      - cfg_load could miss a trim word or load the wrong one
      - serious
@@ -168,7 +168,38 @@ Findings
 Operating points
 ----------------
 
-OPPOINT
+Every AC and noise bench takes its small-signal point from ngspice's operating point. Where
+Newton, gmin stepping and source stepping all fail, ngspice falls back to a transient operating
+point, by default 10 us long. We read the run logs of 2026-12-23: noise and step at the five
+corners on the drawn core and the second-phase filter (the first CI attempt on commit ddaa1d8,
+stopped before its end), stb at the five corners with the three layouts, lpf_h0, lpf_noise and
+stb_lpf at the five corners on the second-phase filter (``signoff sim``), and dc_gain at tt and
+ss_cold. Only noise at ss_cold fell back. On the first filter noise fell back at ff_cold too.
+
+We compared that fallback point with the state at the end of a 600 us transient of the same deck
+(``tran 1u 600u 599u``, every node written, compared node by node):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - noise at ss_cold
+     - largest difference, analog nodes
+     - chain figures
+   * - 10 us transient operating point (ngspice's default)
+     - 2.47 V: the common-mode sense tails (ts1, ts2) of every gm_cell near 2.7 V, above vdd
+     - vn_nv 19.098, vn_chain_nv 19.775
+   * - 400 us transient operating point, clocks held static
+     - 0.03 mV (tune_amp's vm); only the off stacks of the chopper logic (fax, a1x, b1y) differ,
+       by up to 0.2 V, because the clock toggles their inputs in the 600 us transient
+     - vn_nv 19.094, vn_chain_nv 20.303
+
+So the default fallback point was not a settled state, and it moved the filter's noise figure.
+The noise and dc_gain decks now hold the clocks static from the start (with chop_en = 0 no device
+changes state) and set ``optran 1 1 1 1u 400u 0``: Newton and the steppings run first as before,
+and where they fail the transient operating point runs 400 us, which equals the settled state
+above. No nodesets are used. The remaining AC benches converged without the fallback at every
+corner in these runs; the CI run's notes say where signoff saw a fallback.
 
 Crossings
 ---------
@@ -259,4 +290,82 @@ stayed monotonic.
 Clock stopped
 -------------
 
-CLOCKSTOP
+``make clockstop`` (bench clockstop, on the drawn core and the second-phase filter, 2026-12-23)
+applies a 5 mV bridge signal at 5 us, holds clk and clkb in one static state from 250 to 300 us
+and restarts them. The reference is the output's mean over the ten periods before the stop; the
+settling time is counted from the restart until the one-period mean stays within 1% of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 14 18 14 12 12
+
+   * - corner
+     - state held
+     - before (mV)
+     - output during the stop (mV)
+     - largest change (%)
+     - settled after (us)
+     - 200 us later (%)
+   * - tt
+     - clk low, clkb high
+     - 122.86
+     - 122.85 to 123.94
+     - 0.88
+     - 0
+     - 0.00
+   * - tt
+     - clk high, clkb low
+     - 122.86
+     - 122.84 to 123.93
+     - 0.87
+     - 0
+     - 0.00
+   * - tt
+     - both low
+     - 122.86
+     - 122.85 to 123.21
+     - 0.29
+     - 0
+     - 0.00
+   * - tt
+     - both high
+     - 122.86
+     - 122.85 to 123.94
+     - 0.88
+     - 0
+     - 0.00
+   * - ss_cold
+     - clk low, clkb high
+     - 110.42
+     - 110.43 to 111.20
+     - 0.71
+     - 0
+     - +0.01
+   * - ss_cold
+     - clk high, clkb low
+     - 110.42
+     - 110.42 to 111.18
+     - 0.69
+     - 0
+     - +0.02
+   * - ss_cold
+     - both low
+     - 110.42
+     - 106.93 to 110.43
+     - 3.16
+     - 39
+     - +0.01
+   * - ss_cold
+     - both high
+     - 110.42
+     - 110.43 to 111.20
+     - 0.71
+     - 0
+     - +0.01
+
+No state leaves the chain stuck. With one clock high the chain holds one phase, and on these
+nominal runs the output moves by less than 1%. These runs carry no mismatch: a stopped clock also
+leaves the amplifier's own offset unchopped at the output, about 26 times the OTA's input offset
+(1.25 mV sigma on 40 samples), which they do not show. With both clocks low the phase logic
+turns both phases off, the amplifier's inputs float for 50 us, and at ss_cold the output falls
+3.2% before the restart and is back within 1% 39 us after it.
