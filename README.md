@@ -23,61 +23,75 @@ offset trim: chopping keeps the residual input offset under 50 uV.
 
 ## Results
 
-From `bash .ci/run` (its `signoff run signoff/bridge_afe.toml`) on a clean clone of commit
-1d020e2, run on 2026-12-23 (build/signoff/bridge_afe/spec/table.md of that run), which ended
-SIGNOFF OPEN: every item that failed is on signoff/pending. Every figure is
-**schematic**: no block is drawn yet and the real-number model is not built. Worst is over the
-five corners (tt; ss at 1.62 V, 105 and -40 C; ff at 1.98 V, 105 and -40 C), and over the
-mismatch samples where a row has them.
+The figures below are read from the run logs of `bash .ci/run` on a clean clone of commit
+33c623c (2026-12-23, started 18:51 on an 8-core machine that was otherwise idle after its first
+minute). That run had not finished when this was written: the trim, two power-up corners and the
+three blocks' own configurations were still running, so no verdict of it is given here. Offset
+and ripple are computed from its samples as signoff's statistic (mean +- 3 sigma, mean + 3
+sigma). Chain rows run on the extracted chop_in, ota_fc and rfb with the other blocks as
+schematics ("layout"); lpf-only rows are schematic.
 
 | row | limit | worst | where | range over corners | source | status |
 |---|---|---|---|---|---|---|
-| gain from the bridge (V/V) | 23.765 to 25.235 | 24.438 | ss_cold | 24.438 to 24.533 | schematic | met |
-| input noise at 1 kHz, chopped estimate (nV/rtHz) | <= 30 | 25.07 | ss_hot | 17.23 to 25.07 | schematic | met |
-| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | 27.5 | ss_cold | -27.1 to 27.5 | schematic | met |
-| cutoff error after the 27 C trim, at 27, -40, 105 C (%) | <= 10 | 6.72 | ss | 5.08 to 6.72 | schematic | met |
-| trim measurements | <= 6 | 5 | all | 5 | schematic | met |
-| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 3.27 | ss_cold | | schematic | met |
-| OTA differential loop phase margin (deg) | >= 60 | 75.3 | ff_cold | 75.3 to 84.2 | schematic | met |
-| OTA common-mode loop phase margin (deg) | >= 60 | 71.2 | ff_cold | 71.2 to 76.5 | schematic | met |
-| supply current at tt, bridge excluded (uA) | <= 800 | 455.6 | tt | | schematic | met |
-| step settles within 5% of 24.5 x step, tt (us) | <= 200 | 42.4 | tt | | schematic | met |
-| step settles within 5%, every corner (us) | <= 200 | 57.4 | ss_hot | 30.7 to 57.4 | schematic | met |
-| filter loops' worst phase margin (deg) | >= 60 | 61.2 | ss_hot | 61.2 to 65.8 | schematic | met |
-| common-mode error after power-up from zero (mV) | <= 50 | 2.01 | ff_hot | 1.25 to 2.01 | schematic | met |
-| stretch: input noise at tt (nV/rtHz) | <= 22 | 20.81 | tt | | schematic | met |
-| model against transistors on gain (%) | <= 1.5 | | | | model | not built (pending) |
-| THD on the model, stretch (dBc) | <= -50 | | | | model | not built |
-| control logic bench, reset test, flow (violations, slack) | 0, 0, 0, >= 0 | | | | | not built (pending) |
-| own: OTA DC gain loaded by rfb (dB) | >= 86 | 89.5 | ss_hot | 89.5 to 103.3 | schematic | met |
-| own: filter noise referred to the bridge at 1 kHz (nV/rtHz) | <= 10 | 23.5 | ss_hot | 17.8 (tt) to 23.5 | schematic | missed (pending) |
-| own: tuning-loop error after power-up from zero (mV) | <= 10 | 1.70 | ss_cold | 0.52 to 1.70 | schematic | met |
+| gain from the bridge (V/V) | 23.765 to 25.235 | 24.520 | ss_cold | 24.520 to 24.569 | layout | met |
+| input noise at 1 kHz, chopped estimate (nV/rtHz) | <= 30 | 25.07 | ss_hot | 17.22 to 25.07 | layout | met |
+| own: the chain's input noise, amplifier and filter (nV/rtHz) | <= 30 | 26.90 | ss_hot | 17.97 to 26.90 | layout | met |
+| own: filter noise referred to the bridge (nV/rtHz) | <= 10 | 9.76 | ss_hot | 7.20 (tt) | schematic | met |
+| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | -33.6 | ss_hot | -33.6 to 28.4 | layout | one sample with no operating point at ff_cold (pending) |
+| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 6.34 | ss_cold | 1.24 to 6.34 | layout | missed at ss_cold (pending) |
+| OTA differential loop phase margin (deg) | >= 60 | 65.6 | ff_cold | 65.6 to 75.1 | layout | met |
+| OTA common-mode loop phase margin (deg) | >= 60 | 63.8 | ff_cold | 63.8 to 71.7 | layout | met |
+| supply current at tt, bridge excluded (uA) | <= 800 | 486.6 | tt | | layout | met |
+| step settles within 5% of 24.5 x step, every corner (us) | <= 200 | 56.8 | ss_hot | 30.2 to 56.8 | layout | met (tt 42.0) |
+| filter loops' worst phase margin (deg) | >= 60 | 61.8 | ff_hot | 61.8 to 66.5 | schematic | met |
+| common-mode error after power-up from zero (mV) | <= 50 | 1.96 | ff_cold | 1.16 to 1.96 (3 corners read) | layout | met where read |
+| own: tuning-loop error after power-up (mV) | <= 10 | 1.73 | ss_cold | 0.83 to 1.73 (3 corners read) | layout | met where read |
+| own: OTA DC gain loaded by rfb (dB) | >= 86 | 89.5 | ss_hot | 89.5 to 103.3 | layout | met |
+| cutoff error after the trim (%), trim measurements | <= 10, <= 6 | 9.49, 5 | ff | 6.31 to 9.49 | schematic | met in `signoff sim` during the redesign; not yet read from this run |
+| model, logic, flow, THD | | | | | | not built (pending) |
 
-An earlier run (commit 8f717c3) ended SIGNOFF FAIL: the tuning-loop row then compared vtune with
-a solved operating point, which did not converge at ss_cold and ff_cold, and a pending row (thd)
-had nothing failing under it; both are mended (doc/failures.md). The step response at tt
-(doc/plots/step_tt.png, drawn by doc/plots/plot_step.py from the record of `signoff sim
-signoff/bridge_afe.toml step --corner tt` on commit 1d020e2):
+Beside these, the blocks' own configurations, each run whole with `signoff run` during this
+work (not in this CI run): chop_in noise 17.23 to 25.07 nV/rtHz, ota_fc pm_dm 72.6 to 81.5 deg,
+rfb gain 24.740 to 24.818, each SIGNOFF PASS with DRC 0 and LVS matched; rfb's run caught the
+layout fault.
+
+## The drawn core
+
+chop_in, ota_fc and rfb are drawn by one Magic script each (layout/CELL.tcl) on the kit's
+device generators, and every chain row above runs on their extracted netlists (capacitance
+only); the other blocks are schematics. Each has a configuration of its own with one locked row
+on that block, DRC in KLayout's deck and Magic's full rules, and LVS with Netgen.
+
+| block | matching | area (um^2) | own row | figure (signoff run of its configuration) |
+|---|---|---|---|---|
+| chop_in | four transmission gates wired as mirror images about the centre line, phase logic beside them | 7,161 (bounding box, 99 x 72 um) | noise.vn_nv <= 30 nV/rtHz | 17.23 to 25.07 |
+| ota_fc | input pair six instances a side, ABABAB over BABABA with dummies; CMFB pair interleaved; unit sinks and resistors as arrays | 60,846 | stb.pm_dm_deg >= 60 | 72.6 to 81.5 (65.6 to 75.1 with rfb drawn too, in the chain's configuration) |
+| rfb | 66 units and two dummies in one row, p and n interleaved, Rin's units spread through Rf's, Cf beside the Rf end | 10,062 | dc_gain.gain 23.765 to 25.235 | 24.740 to 24.818 |
+
+The planted layout fault (tests/faults/rfb_vg_in_track.patch: one side's virtual ground and input
+on one track, which shorts Rin) fails rfb's LVS, which passes without it. The plots are drawn from the GDS by
+doc/plots/plot_layout.py (`make layout-plots`):
+
+![chop_in](doc/plots/layout_chop_in.png) ![rfb](doc/plots/layout_rfb.png)
+
+![ota_fc](doc/plots/layout_ota_fc.png)
+
+The step response at tt (doc/plots/step_tt.png, drawn by doc/plots/plot_step.py from the record
+of `signoff sim signoff/bridge_afe.toml step --corner tt` on commit 1d020e2, schematics and the
+first filter):
 
 ![step at tt](doc/plots/step_tt.png)
 
-Beside the amplifier's noise, the filter's own noise referred to the bridge (design review R8,
-`make lpf_noise`): 17.8 nV/rtHz at tt and 23.5 at ss_hot, so the chain's input noise at 1 kHz
-is about 27 nV/rtHz at tt (root-sum-square with the amplifier's 20.8); the filter's budget is
-10 and stays open on signoff/pending.
+## CI time
 
-Times, measured on this 8-core machine with nothing else running. One chain transient at tt
-(`signoff sim signoff/bridge_afe.toml step --corner tt`, 270 us simulated) took 101 s. The same
-deck run by ngspice alone with `rusage` took 84 s: about 4 s for the operating point, then
-12,721 time points, 71% of the time in device evaluation (matrix load). Three runs of the
-earlier 310 us deck with KLU took 101 to 121 s, so the time of a run moves by about 20% here.
-The whole of `bash .ci/run` above took 16 min 22 s (982 s), of which `signoff run` took 963 s,
-for 7,222 s of CPU time, so the aims of 2 minutes and 30 minutes are met. The chain transients
-use KLU, and the step run starts its step 60 us after the operating point instead of 100 us;
-neither moved a figure by more than 0.03% (doc/failures.md). This run gives no time per bench;
-in the earlier runs the clocked chain's mismatch transients (60 offset and 40 ripple runs) took
-most of the CPU time. On a 2-core machine the same CPU time comes to about an hour; that was not
-run.
+From the run logs of the CI run of 33c623c (each run's time from its deck to its last file,
+summed over its corners and samples; one ngspice thread a run): noise 221 s, step 1,413 s,
+offset 5,546 s (60 runs), ripple 5,180 s (40 runs), stb 36 s, stb_lpf 64 s, ota_ol over 3,100
+s, powerup over 357 s, trim not yet read. The chain configuration alone ran for over 44 minutes,
+so the 30-minute aim is missed and stands on signoff/pending. The extracted chop_in has 130 MOS
+instead of 46 and doubles each chopped transient (a step run about 200 s at tt against about 100
+s on schematics), and ota_ol's DC sweep on the extracted ota_fc and rfb runs about 10 minutes a
+corner.
 
 ## The two commands
 
