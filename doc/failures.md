@@ -97,3 +97,11 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 |---|---|---|
 | clockstop read "not recovered" at every state at ss_cold, gain 14.5 before the stop | the signal was in the operating point, which at ss_cold was ngspice's transient fallback; the output was still rising 60 us later | the signal steps in at 5 us, after the operating point |
 | clockstop read "not recovered" at tt, 2.4% above the final level before the stop, with the output during the stop no different from its path without one | the reference fell in the filter's step overshoot (about 4%) and its slow tail, which comes within 0.1% only about 200 us after the step | the stop starts 245 us after the step |
+
+## Open after the CI run of 33c623c (drawn core, second-phase filter)
+
+| what failed | cause | fix |
+|---|---|---|
+| ripple mean + 3 sigma 6.34 mV pp at ss_cold against 5 (3.27 with the first filter on schematics) | not yet traced; the new filter's G1 takes the chopped square wave into a node that now rests at the output's level, and the drawn chop_in's slower gate lines (dead time 2.9 ns against 0.6) are candidates | open, on signoff/pending |
+| mismatch sample 7 at ff_cold: no operating point in offset and ripple (transient operating point fails, timestep too small) | not yet traced | open, on signoff/pending |
+| CI over 30 minutes | extracted chop_in has 130 MOS against 46 (the chopped transients about double); ota_ol's DC sweep on the extracted OTA and rfb about 10 minutes a corner | open, on signoff/pending |
