@@ -44,8 +44,8 @@ schematics ("layout"); lpf-only rows are schematic.
 | supply current at tt, bridge excluded (uA) | <= 800 | 486.6 | tt | | layout | met |
 | step settles within 5% of 24.5 x step, every corner (us) | <= 200 | 56.8 | ss_hot | 30.2 to 56.8 | layout | met (tt 42.0) |
 | filter loops' worst phase margin (deg) | >= 60 | 61.8 | ff_hot | 61.8 to 66.5 | schematic | met |
-| common-mode error after power-up from zero (mV) | <= 50 | 1.96 | ff_cold | 1.16 to 1.96 (3 corners read) | layout | met where read |
-| own: tuning-loop error after power-up (mV) | <= 10 | 1.73 | ss_cold | 0.83 to 1.73 (3 corners read) | layout | met where read |
+| common-mode error after power-up from zero (mV) | <= 50 | 1.96 | ff_cold | 1.16 to 1.96 (3 corners read) | layout | ss_hot and ff_hot still running after 22 min (pending) |
+| own: tuning-loop error after power-up (mV) | <= 10 | 1.73 | ss_cold | 0.83 to 1.73 (3 corners read) | layout | ss_hot and ff_hot still running after 22 min (pending) |
 | own: OTA DC gain loaded by rfb (dB) | >= 86 | 89.5 | ss_hot | 89.5 to 103.3 | layout | met |
 | cutoff error after the trim (%), trim measurements | <= 10, <= 6 | 9.49, 5 | ff | 6.31 to 9.49 | schematic | met in `signoff sim` during the redesign; not yet read from this run |
 | model, logic, flow, THD | | | | | | not built (pending) |
