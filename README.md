@@ -25,8 +25,10 @@ offset trim: chopping keeps the residual input offset under 50 uV.
 
 The figures below are read from the run logs of `bash .ci/run` on a clean clone of commit
 33c623c (2026-12-23, started 18:51 on an 8-core machine that was otherwise idle after its first
-minute). That run had not finished when this was written: the trim, two power-up corners and the
-three blocks' own configurations were still running, so no verdict of it is given here. Offset
+minute). It ended SIGNOFF FAIL on bridge_afe after about an hour: offset and ripple had no value
+for mismatch sample 7 at ff_cold (no operating point), and power-up at ss_hot and ff_hot hit
+signoff's 30-minute limit. Those rows were added to signoff/pending afterwards, and no CI run has
+been made since. The three blocks' own configurations did not run in it. Offset
 and ripple are computed from its samples as signoff's statistic (mean +- 3 sigma, mean + 3
 sigma). Chain rows run on the extracted chop_in, ota_fc and rfb with the other blocks as
 schematics ("layout"); lpf-only rows are schematic.
@@ -44,8 +46,8 @@ schematics ("layout"); lpf-only rows are schematic.
 | supply current at tt, bridge excluded (uA) | <= 800 | 486.6 | tt | | layout | met |
 | step settles within 5% of 24.5 x step, every corner (us) | <= 200 | 56.8 | ss_hot | 30.2 to 56.8 | layout | met (tt 42.0) |
 | filter loops' worst phase margin (deg) | >= 60 | 61.8 | ff_hot | 61.8 to 66.5 | schematic | met |
-| common-mode error after power-up from zero (mV) | <= 50 | 1.96 | ff_cold | 1.16 to 1.96 (3 corners read) | layout | ss_hot and ff_hot still running after 22 min (pending) |
-| own: tuning-loop error after power-up (mV) | <= 10 | 1.73 | ss_cold | 0.83 to 1.73 (3 corners read) | layout | ss_hot and ff_hot still running after 22 min (pending) |
+| common-mode error after power-up from zero (mV) | <= 50 | 1.96 | ff_cold | 1.16 to 1.96 (3 corners read) | layout | ss_hot and ff_hot time out (pending) |
+| own: tuning-loop error after power-up (mV) | <= 10 | 1.73 | ss_cold | 0.83 to 1.73 (3 corners read) | layout | ss_hot and ff_hot time out (pending) |
 | own: OTA DC gain loaded by rfb (dB) | >= 86 | 89.5 | ss_hot | 89.5 to 103.3 | layout | met |
 | cutoff error after the trim (%), trim measurements | <= 10, <= 6 | 9.49, 5 | ff | 6.31 to 9.49 | schematic | met in `signoff sim` during the redesign; not yet read from this run |
 | model, logic, flow, THD | | | | | | not built (pending) |
@@ -87,7 +89,7 @@ first filter):
 From the run logs of the CI run of 33c623c (each run's time from its deck to its last file,
 summed over its corners and samples; one ngspice thread a run): noise 221 s, step 1,413 s,
 offset 5,546 s (60 runs), ripple 5,180 s (40 runs), stb 36 s, stb_lpf 64 s, ota_ol over 3,100
-s, powerup over 357 s, trim not yet read. The chain configuration alone ran for over 44 minutes,
+s, powerup over 357 s, trim not yet read. The chain configuration alone ran for about an hour,
 so the 30-minute aim is missed and stands on signoff/pending. The extracted chop_in has 130 MOS
 instead of 46 and doubles each chopped transient (a step run about 200 s at tt against about 100
 s on schematics), and ota_ol's DC sweep on the extracted ota_fc and rfb runs about 10 minutes a
