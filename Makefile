@@ -1,5 +1,3 @@
-# bridge_afe: the two commands are `make sim` (the main job) and `make test` (what CI runs).
-# Both set up what they need: a Python venv in build/venv with requirements.txt.
 SHELL := /bin/bash
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -19,7 +17,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # The main job: the whole chain at typical amplifies a bridge step and prints its figures.
-sim: setup
+sim: setup layout wires
 	$(SIM) step --corner tt
 
 # What CI runs: the known-answer tests, then signoff on every configuration in signoff/.

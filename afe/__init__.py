@@ -1,1 +1,0 @@
-"""Measurement code shared by the benches' post scripts and the trim procedure."""

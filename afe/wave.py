@@ -1,8 +1,3 @@
-"""Reading ngspice records and measuring them: levels, tones and settling.
-
-Every reader here fails loudly (RecordError) on a missing, empty, truncated or
-non-numeric record: a measurement that cannot be made is never a zero.
-"""
 from pathlib import Path
 
 import numpy as np

@@ -1,18 +1,4 @@
-* chop -- block bench of chop_in and chop_out: on-resistance of each gate per phase, injected
-* charge per edge and its p/n mismatch, phase-edge timing, clock-buffer current.
-* No row reads it: `make blocks` runs it with signoff sim at tt, which supplies models and cells.
-* clk, clkb: 200 kHz complementary, 2 ns edges, each through 1 kOhm into each instance.
-* clk rises at 1 us: phase A 1-3.5 us, B 3.5-6 us, A again from 6 us; the run ends at 6.4 us.
-* Time step held at 0.1 ns: chop_out's edges come ~17 ns after the sources' breakpoints, and
-* coarser steps stepped over them (edges read 1-2 ns off).
-*
-* xr1 (chop_in) and xr2 (chop_out): outputs forced to vcm +- 1 mV, inputs at vcm: Ron per gate
-*   from the output-source currents, mid-phase A (2.5 us) and mid-phase B (5 us); for chop_out
-*   also with the inputs at vcm +- 250 mV (the OTA's swing).
-* xq1 (chop_in): a 4 x 350 ohm bridge (175 ohm per side) in, Rin = 10 kOhm to ideal virtual
-*   grounds at vcm out (the OTA's inputs): charge per edge into each virtual ground.
-* xq2 (chop_out): ideal OTA outputs at vcm through 200 ohm in, G1-like gate load of 50 fF out,
-*   charge per edge back into the sources.
+chop: block bench of chop_in and chop_out
 
 .param vcm={vdd/2}
 .param tck=5u

@@ -1,16 +1,3 @@
-"""Post script of the clock-stop bench: the output during the stop and its recovery.
-
-Reads clockstop_out.txt (time, v(outp) - v(outn), v(clk), v(clkb)) and the deck's printed
-dvoc_mv, tstop_us and trestart_us from run.log, in $SIGNOFF_DIR. The reference is the mean
-over the ten clock periods before the stop. Prints:
-  ref_mv          that level, and gain_before = ref / dvoc
-  stop_min_mv, stop_max_mv   the output's extremes from the stop to the restart
-  stop_dev_pct    the largest distance from ref during the stop, in % of ref
-  clk_held_v, clkb_held_v    the held clock levels in the middle of the stop (the state run)
-  settle_us       time after the restart until the one-period mean stays within 1% of ref
-                  (the whole record after the restart when it never does: recovered = 0)
-  end_err_pct     the last ten periods' mean against ref, in %
-"""
 import os
 import re
 import sys

@@ -1,10 +1,4 @@
-* dac -- block bench of bias_dac: every output against the code N = 0..31, monotonicity, step
-* size, compliance of the sinks, vcm, current. No row reads it: `make blocks` runs it with
-* signoff sim at tt, which supplies models and cells.
-* iref: 1 uA PTAT sourced into the pin. trim4..trim0 through 1 kOhm from ideal logic levels.
-* itail1 and itail3 feed lpf's three-wide cells and carry 3 x I(N); the spread compares I(N) per unit.
-* Each output held at a realistic pin voltage by a source: itune and itail1..5 at 1.0 V (a PMOS
-* diode's drain), iv at 1.0 V, ibias_ota at 1.1 V.
+dac: block bench of bias_dac against the code
 
 biref 0 iref i = 1u*(temper + 273.15)/300.15
 vdd vdd 0 {vdd}

@@ -1,9 +1,4 @@
 dc_gain: DC gain from the bridge of the unchopped amplifier (row gain of rfb.toml)
-* chop_en = 0 holds both choppers in phase A. The whole chain is simulated so that the
-* amplifier carries its real bias, source and load; Vsig sits in series with the bridge, so
-* the gain to the OTA's outputs (aop - aon) is per volt of bridge signal. It is read ahead of
-* chop_out: at ss_cold the chain's operating point falls back to a transient one, after which
-* chop_out's outputs read 1.7% above its inputs.
 .param drarm = 0 tstep = 1 tedge = 1u duty = 0.5 chop = 0 code = 16
 Vdd vdd 0 {vdd}
 Vbr vbr 0 {vdd}

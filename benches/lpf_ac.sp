@@ -1,7 +1,4 @@
 lpf_ac: block bench of the Gm-C filter, .ac response: H(0), fc, Q at code N
-* No row reads it: `make blocks` runs it with signoff sim at tt (code: .param code).
-* lpf with bias_dac, iref and the trim word from benches/lpf_fixture.inc; the input comes
-* through chop_out's 2 kOhm; 10 pF per output.
 .param code = 16 rsrc = 2k
 Vdd vdd 0 {vdd}
 Vi vd 0 DC 0 AC 1

@@ -1,7 +1,3 @@
-* Bench fixture around lpf with bias_dac, as the trim procedure and the filter benches use it.
-* The deck sets the supply vdd, the params code and rsrc, and a differential source from
-* node vd to 0. The filter takes vdd/2 +- v(vd)/2 through rsrc (chop_out's on-resistance,
-* about 1 kOhm, in the chain) and drives 10 pF per output, as in the chain.
 .include benches/ref_trim.inc
 .include cells/lpf.spice
 Xdac vdd 0 iref trim4 trim3 trim2 trim1 trim0 itune itail1 itail2 itail3 itail4 itail5 iv ibias_ota vcm bias_dac

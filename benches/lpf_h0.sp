@@ -1,8 +1,4 @@
 lpf_h0: the filter's DC gain at codes 0, 16 and 31, near zero and at full scale (make lpf_h0)
-* lpf with bias_dac. Near zero, H(0) is the chord between -50 and +50 mV, so the filter's own
-* offset drops out. At full scale (24.5 x 10 mV at the bridge) it is the chord between -245 and
-* +245 mV, where node 1 swings about 122 mV a side. The budget is 1 +- 0.3% for both. The slope
-* over the last 10 mV at either end is printed as well: it shows the compression at full scale.
 .param code = 16 rsrc = 1k
 Vdd vdd 0 {vdd}
 .include benches/lpf_fixture.inc

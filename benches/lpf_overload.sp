@@ -1,7 +1,4 @@
 lpf_overload: G1 with full scale plus the chopped OTA offset (design review R2; make overload)
-* lpf with bias_dac at code 0 (the narrowest linear range) driven through 2 kOhm with
-* 245 mV DC plus a +-128 mV, 200 kHz square wave with 2 ns edges (the OTA's 3-sigma offset
-* times 25.5, as chop_out passes it on). The output's DC must stay within 0.4% of 245 mV.
 .param code = 0 rsrc = 2k
 Vdd vdd 0 {vdd}
 .include benches/lpf_fixture.inc

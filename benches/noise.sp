@@ -1,12 +1,4 @@
 noise: input noise of the amplifier and of the chain, from .noise (rows noise, noise_typ, chain_noise)
-* Run 1, the amplifier: chop_en = 0 holds both choppers in phase A: bridge, chop_in, rfb around
-* ota_fc, chop_out, loaded by lpf as in the chain. .noise refers the noise at lpf's input to Vsig,
-* in series with the bridge. ngspice has no periodic noise analysis, so the chopped figure is the
-* square-wave demodulation estimate vn^2 = sum over k = 1,3,5,7,9 of 8/(pi^2 k^2) S(k*200 kHz),
-* S the input-referred PSD (the weights sum to 0.96 of a white floor in power).
-* Run 2, the filter: a second lpf with its own bias_dac and reference, driven from its own source
-* through rsrc, at 1 kHz. It sits behind the demodulator, so its noise, flicker included, is not
-* chopped; it is referred to the bridge through the amplifier's gain of 24.5 and added in power.
 .param drarm = 0 tstep = 1 tedge = 1u duty = 0.5 chop = 0 code = 16 rsrc = 1k
 Vdd vdd 0 {vdd}
 Vbr vbr 0 {vdd}

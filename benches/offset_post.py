@@ -1,12 +1,3 @@
-"""Post script of the offset bench: the chopped amplifier's residual input offset.
-
-Reads offset_out.txt (time, v(con) - v(cop) after chop_out) in $SIGNOFF_DIR. The residual
-offset is the exact mean of that record over the five whole clock periods from 20 to 45 us,
-divided by the gain of 24.5 (vos_uv). The record is the amplifier's offset chopped into a
-square wave of tens of mV, and its mean is a small fraction of it, so the mean is the
-trapezoid integral over exactly that window (afe.wave.window_mean). Prints vos_uv, and
-vos_drift_uv, the first period's mean less the last's, referred to the input (reported).
-"""
 import os
 import sys
 from pathlib import Path

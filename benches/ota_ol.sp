@@ -1,17 +1,4 @@
-bridge_afe ota_ol: ota_fc block bench - loaded DC gain, input noise, offset
-* Feeds the project's row ota_gain (dc_gain_db >= 86 dB, loaded by rfb); the other figures are
-* reported. Two copies of ota_fc:
-* 1) xo: closed as in the chain (bridge 175 ohm + chop_in Ron ~60 ohm = 235 ohm a side from
-*    vdd/2, rfb, 1 pF a side for chop_out and the G1 gates), so its outputs carry rfb's load.
-*    Loaded open-loop gain A = (vop - von)/(vip - vin) at the OTA's own pins at 10 Hz. (The chain's
-*    swing at full scale is the overload bench's: the DC sweep that stood here wrote a file that no
-*    figure read, and took about 10 minutes a corner on the extracted OTA and rfb.)
-* 2) xn: the OTA alone in unity DM feedback through 1 GH inductors (open at AC), input CM held
-*    at vcm as the bridge holds it in the chain (the DC loop feeds back the output DM only),
-*    inputs AC-grounded through 1 F: input offset = vop - von at DC (mismatch runs),
-*    input-referred noise by .noise against the source in series with vip.
-* ibias: ideal PTAT sinks, 10 uA at 300.15 K as bias_dac's ibias_ota (7.8 uA at -40 C,
-* 12.6 uA at 105 C); vcm: vdd/2.
+ota_ol: ota_fc loaded by rfb, open-loop gain, offset and input noise
 
 * separate supplies so that each copy's current reads alone
 vdd vdd 0 {vdd}

@@ -1,16 +1,4 @@
 powerup: start-up from zero supply and the IP's supply current (rows idd, startup)
-* vdd (and with it iref, the clock and the trim word) ramps from 0 to its corner value in
-* 10 us, with the clock running; the transient starts from all nodes at zero (uic), not from
-* an operating point. After 200 us:
-*   idd_ua     mean current from Vdd over the last ten clock periods (the IP alone: the
-*              bridge has its own source, Vbr)
-*   cm_err_mv  worst |common mode - vdd/2| of the OTA outputs, the filter's first node and
-*              the filter outputs, each averaged over the last ten periods
-*   tune_err_mv   |v(vsp) - v(vsn)| of the master, the tuning loop's own error: its error
-*              current I(N)/2 - G Vref across R_L (250 kOhm in tune_amp). In regulation it is the
-*              tuning OTA's residue, a few mV; a loop resting at a rail leaves the master's
-*              current far from I(N)/2 and reads at least I(0)/2 R_L = 40 mV. Every common mode
-*              can be right while the loop rests at a rail, so cm_err_mv alone would not see it.
 .param drarm = 0 tstep = 1 tedge = 1u duty = 0.5 chop = 1 code = 16
 Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
 Vbr vbr 0 DC {vdd} PWL(0 0 10u {vdd})

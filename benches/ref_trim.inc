@@ -1,6 +1,3 @@
-* The bias reference and the trim word, as the bench supplies them (param code = N).
-* 1 uA PTAT reference (1 uA at 300.15 K), sourced into iref, with 50 MOhm output resistance;
-* it comes up with the supply (in proportion to v(vdd) until vdd is reached).
 Biref 0 iref I = 1u*(temper + 273.15)/300.15 * min(max(v(vdd)/{vdd}, 0), 1)
 Riref iref 0 50meg
 

@@ -1,12 +1,3 @@
-"""Post script of the ripple bench: the chopping ripple at the output, peak to peak.
-
-Reads ripple_out.txt (time, v(outp) - v(outn)) in $SIGNOFF_DIR. The ripple is the
-peak-to-peak of the output less its one-period running mean over the last four clock
-periods that have half a period of record on either side (from 37.5 to 57.5 us of a 60 us
-record): the running mean keeps the filter's settling tail from the operating point, which
-is no ripple, out of the figure. Prints ripple_mvpp, and drift_mv, the change of the
-one-period mean across the same window (the settling left, reported).
-"""
 import os
 import sys
 from pathlib import Path

@@ -1,21 +1,4 @@
-bridge_afe stb: ota_fc closed by rfb as in the chain, DM and CM loop gain
-* The amplifier as in the chain, chop_in and chop_out in phase A: the bridge's 175 ohm a side
-* plus ~60 ohm of chop_in Ron as 235 ohm from vdd/2, rfb, ota_fc wired inverting
-* (vgp -> vin, vgn -> vip, outp -> vop, outn -> von), each output loaded by 1 pF for chop_out
-* and the G1 gates. ibias: an ideal PTAT sink, 10 uA at 300.15 K (bias_dac's ibias_ota follows
-* its 1 uA PTAT iref: 7.8 uA at -40 C, 12.6 uA at 105 C); vcm: vdd/2.
-*
-* DM loop: Tian's method (Middlebrook's general voltage + current injection) at the OTA output
-* pins, injected antisymmetrically; the CMFB senses the pins on the OTA side of the break and
-* does not respond to DM, so the break cuts the whole DM loop.
-*   Tv = -vx/vy with voltage injection, Ti = -ix/iy with current injection,
-*   T = (Tv Ti - 1)/(Tv + Ti + 2).
-* CM loop: the CMFB senses the output pins inside the cell, so no pin-level break cuts it.
-* Its reference input vcm reaches the CMFB pair through a copy of the output CM sense network,
-* so it enters exactly where the output CM does, with the opposite sign: the CM transfer from
-* vcm is H = T/(1 + T) and T = H/(1 - H), the return ratio injected at the CMFB reference.
-* Crossings are found in the control block (no measure prints a figure of its own); only
-* pm_dm_deg, pm_cm_deg and the two crossover frequencies are printed.
+stb: ota_fc closed by rfb as in the chain, DM and CM loop gains
 
 vdd vdd 0 {vdd}
 * CMFB reference; ac stimulus for the CM run only

@@ -1,10 +1,3 @@
-"""Post script of the step bench: gain and settling time from its output record.
-
-Reads step_out.txt (time, v(outp) - v(outn)) and the deck's printed dvoc_mv and tstep_us
-from run.log, in $SIGNOFF_DIR. Levels are means over ten whole clock periods: the last ten
-before the step, and the last ten of the record. Prints gain and settle_us (time after the
-step until the output stays within 5% of 24.5 * dvoc of its level before the step).
-"""
 import os
 import re
 import sys

@@ -1,8 +1,3 @@
-* The step transient shared by the step and overload decks, which set drarm and the rest.
-* The chain settles from its operating point for 60 us, the arm steps at tstep = 60 us, and
-* the record runs 210 us past it, so that a chain not settled 200 us after the step fails.
-* A 100 us start gave the same gain (within 0.001) and settling time at the five corners.
-* step_post.py reads step_out.txt and the printed dvoc_mv and tstep_us.
 .param tstep = 60u tedge = 1u duty = 0.5 chop = 1 code = 16
 Vdd vdd 0 {vdd}
 Vbr vbr 0 {vdd}

@@ -163,8 +163,11 @@ Findings
      - cfg_load could miss a trim word or load the wrong one
      - serious
      - pulse and hold rules on cfg_load
-     - afe_ctrl's logic bench (not built: signoff/pending)
-     - open, afe_ctrl not built
+     - afe_ctrl's logic bench (tb/afe_ctrl_tb.sv: loads at random phase, at the rule's limits
+       and inside them, three seeds of 4000 loads) and its reset test; rows logic_bench and
+       logic_reset; the planted one-flop synchroniser (fault logic_one_flop_sync)
+     - met: failures 0, reset_unknowns 0 (CI run of a0ba027); the planted fault gave 10,198
+       failures. afe_ctrl does not yet drive the chain benches (signoff/pending, afe_ctrl)
    * - S5
      - the offset figure was the mean of a +-67 mV chopped square wave read by ngspice's
        ``meas avg``, which leaves out up to a time step at each end of the window: the same
@@ -458,10 +461,16 @@ Planted faults, each a patch in tests/faults that signoff applies to a copy:
    * - fault
      - slip
      - run without CI, on a copy with the patch
-   * - lpf_g3_two_wide (circuit 1)
-     - lpf's G3 instantiated two cells wide while G1 is three: H(0) = G1/G3 moves, and with it
-       the chain's gain and the model's
-     - step at tt: gain 35.10 against 23.765 to 25.235 (row gain)
+   * - bias_dac_ota_units (circuit 1)
+     - bias_dac's ibias_ota mirror written with 5 units instead of 50: ota_fc runs on 1 uA
+       instead of 10 uA. bias_dac stays a schematic, and the chain benches and the model's
+       amplifier runs take ibias_ota from it (stb and ota_ol do not: they bias the OTA from an
+       ideal PTAT sink)
+     - signoff sim on a copy of 522b1f5 with the patch: noise at tt, vn_nv 30.006 nV/rtHz, at ss_hot 34.84, against 30 (row noise; 20.80 and 25.07
+       without it). model at tt: the settling loss s 10.60% against 0.83%, the chopped DC gain
+       22.07 (chain) and 22.15 (model) against 24.58, so the model's figures move with it.
+       Replaces lpf_g3_two_wide, which the step bench caught at five corners (about 2,100 s of
+       CI) and which patches lpf, a block that the next phase draws (design review R23, R28)
    * - tune_amp_no_cc (circuit 2)
      - tune_amp's integrating capacitor left out of the netlist
      - stb_lpf at ss_cold: pm_tune 48.1 deg against 60 (row pm_lpf); half the capacitor gave 60.2

@@ -1,4 +1,3 @@
-# afe_ctrl constraints: the chopping clock, the asynchronous host inputs, the outputs to the analog blocks.
 set period 5000.0 ;# ns: clk is the 200 kHz chopping clock, 5 us
 
 create_clock -name clk -period $period [get_ports clk]

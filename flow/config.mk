@@ -1,4 +1,3 @@
-# ORFS design configuration of afe_ctrl, bridge_afe's control logic, on sky130hd (run by flow/run.sh).
 AFE_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 SKY130HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 

@@ -1,5 +1,3 @@
-# One corner of afe_ctrl's final layout (run.sh calls it once a corner): worst slack with the 5% derate,
-# on the flow's OpenRCX extraction; with AFE_ANTENNA = 1, also the antenna check.
 if {[catch {
     read_db $::env(AFE_ODB)
     read_liberty $::env(AFE_LIB)

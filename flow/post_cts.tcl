@@ -1,4 +1,3 @@
-# POST_CTS_TCL of afe_ctrl: the SDC again with the tree built, then the repair that SKIP_CTS_REPAIR_TIMING left out.
 set ::clock_tree_built 1
 source $::env(AFE_CTRL_SDC)
 set_propagated_clock [all_clocks]

@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# afe_ctrl through the stock ORFS flow on sky130hd, then the final layout's violations, setup slack at the
-# slow corner and hold slack at the fast corner, each with a 5% derate. Work folder: $SIGNOFF_DIR or build/flow.
 set -euo pipefail
 flow=$(cd "$(dirname "$0")" && pwd)
 work=$(realpath -m "${SIGNOFF_DIR:-$flow/../build/flow}")

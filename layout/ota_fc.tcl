@@ -1,6 +1,3 @@
-# ota_fc layout: rows of the kit's generated devices; straight wires in the channels between rows
-# (m2 stubs up/down from each device to one m3 track per net, m4 spines at the left joining the
-# channels). Run from the project root: `make build/gds/ota_fc.gds`.
 drc off
 snap internal
 load ota_fc

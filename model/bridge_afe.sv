@@ -1,7 +1,4 @@
-// bridge_afe: real-number model of the chopper-stabilised bridge amplifier (gain 24.5) and its
-// second-order Gm-C low-pass, whose corner the code trim sets. Parameters come from
-// model/extract.py at one corner, as a $readmemh file named by +bridge_afe_params=FILE.
-// Integrated at a fixed step (DT_NS); the inputs are sampled at each step.
+// Real-number model of bridge_afe: chopped amplifier and trimmed Gm-C low-pass.
 `timescale 1ns / 1ps
 
 module bridge_afe #(

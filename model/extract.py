@@ -1,13 +1,3 @@
-"""Parameter extraction for the real-number model model/bridge_afe.sv.
-
-Fits of block simulations, each raising RecordError when its record cannot give the figure:
-  amplifier    A, a3, vos of vo = A (x + vos) + a3 (x + vos)^3 from a DC sweep
-  gm_law       G, c3, c5 of i = G x (1 + c3 x^2 + c5 x^4) from a DC sweep of one gm cell
-  biquad       H(0), f0, Q and fc of |H| = H0 / sqrt((1 - (f/f0)^2)^2 + (f/(f0 Q))^2)
-  chopped      mean and square-wave half amplitude of a chopped record, by clock phase
-  thd_dbc      THD of a tone over whole periods (negative dBc)
-and the parameter file that the model reads with $readmemh.
-"""
 import struct
 import sys
 from pathlib import Path

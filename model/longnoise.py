@@ -1,18 +1,3 @@
-"""Design-review run `longnoise`: a seeded noise record of the chopped amplifier, referred to
-the input, through the model for 200 ms; the output's PSD at 1 kHz referred back to the input
-through the model's DC gain must agree with the noise bench's chopped estimate vn_nv within 10%.
-
-What the record is: the amplifier's input-referred noise S(f) (bridge, chop_in, rfb and ota_fc
-unchopped, as in the noise bench's run 1; noise_spectrum.txt, its run 3, 10 Hz to 2 MHz) as
-the output chopper leaves it, referred to the input. The chopper multiplies it by the square
-wave, so at baseband frequency f it is the sum over odd k of (2 / (pi k))^2 (S(|f - k fclk|) +
-S(f + k fclk)), k = 1 to 9 as the bench sums: white at vn_nv across the filter's band, and the
-amplifier's flicker moved to the odd multiples of 200 kHz, where the filter removes it. That
-residual is kept because it is where chopping puts the flicker; none of it reaches 1 kHz. It is
-scaled so that its level at 1 kHz is vn_nv. Nothing else is in it: the filter's own noise is not
-(the model has none). The model's choppers pass vin through unchanged in sign (m x m = 1), so
-the record goes in at vin.
-"""
 import argparse
 import re
 import subprocess
@@ -105,7 +90,7 @@ def level(v, fs, band=BAND, bin_hz=BIN):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="seeded chopped-amplifier noise through the model")
     ap.add_argument("--params", type=Path, default=PARAMS,
                     help="model parameter file (default: the model bench's at tt, %(default)s)")
     ap.add_argument("--noise", type=Path, default=NOISE,

@@ -1,15 +1,3 @@
-"""Design-review run `multisine`: the model's best linear approximation and its nonlinear
-distortion under a random-phase odd multisine at code 16, chopped.
-
-Method of "Optimizing Analog Filter Designs for Minimum Nonlinear Distortions Using Multisine
-Excitations", section on the best linear approximation: odd lines of a 50 Hz grid from 150 Hz to
-7.95 kHz, one odd line in each group of three left out at random (fixed seed) as a detection
-line; odd nonlinearities show at those lines, even ones at the even lines. Each realisation
-runs PERIODS + 1 periods in Icarus; the first is dropped as the transient. G_BLA is the mean over
-realisations of the period-averaged Y/U at the excited lines; the period-to-period variation is
-the noise, and the variation over realisations beyond it the stochastic nonlinear part.
-Prints `name = value` lines; a failed run or a missing, short or garbled record exits 1.
-"""
 import argparse
 import subprocess
 import sys
@@ -192,7 +180,7 @@ def db(x):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="the model under a random-phase odd multisine")
     ap.add_argument("--params", type=Path, default=PARAMS,
                     help="model parameter file (default: the model bench's at tt, %(default)s)")
     ap.add_argument("--out", type=Path, default=OUT, help="work folder (default %(default)s)")

@@ -1,20 +1,3 @@
-"""Command bench `model`: extracts model/bridge_afe.sv's parameters at this corner and holds the
-model against the transistor chain.
-
-Run by signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD set). Three ngspice
-decks, one at a time:
-  chain_dc    the unchopped chain (choppers in phase A), DC sweep of the bridge signal: the
-              amplifier's A, a3 and offset at the OTA outputs, the chain's unchopped DC gain
-  chain_tran  the chopped chain from its operating point at +-5 mV, 60 us each: the amplifier's
-              chopped gain (so its settling loss s), offset and residual offset at chop_out's
-              outputs; the chain's chopped DC gain at the output, the reference for the model
-  lpf         lpf with bias_dac: .ac at codes 0 to 31 (H0, f0, Q), and G1 alone (a k = 3
-              gm_cell biased as in the filter) swept at code 16 for the cells' law
-It writes the parameter file, runs the model in Icarus (a DC step, chopped and not, and a
-2.5 kHz tone of 16 mV pp) and prints gain_err_pct (|model - transistors| / transistors x 100,
-chopped DC gain at code 16) and thd_dbc. Any failed simulation, or a record that is missing,
-truncated or garbled, stops it with a non-zero exit.
-"""
 import os
 import subprocess
 import sys

@@ -1,8 +1,3 @@
-"""A sample stream into model/bridge_afe.sv in Icarus: one input sample each 50 ns model step.
-
-The stream is a file of IEEE doubles, 16 hex digits a line, read by $fscanf; the testbench
-fails on a missing, garbled, short or long stream. Runs go through model/run.py's model_run.
-"""
 import os
 import sys
 from pathlib import Path

@@ -1,9 +1,4 @@
-// afe_ctrl: holds the corner code trim[4:0] and chop_en for bridge_afe.
-// Resets to N = 16 and chop_en = 1. A new word (cfg_trim, cfg_chop) is taken on an
-// asynchronous cfg_load through a two-flop synchroniser; the outputs change only on a rising
-// clk, so the bias DAC never moves in mid-period. Loading rule (README, port table): cfg_load
-// high, with the word stable, for at least three clk periods, and at least three periods low
-// between loads.
+// Trim word and chopper enable of bridge_afe, loaded through a two-flop synchroniser.
 `timescale 1ns / 1ps
 module afe_ctrl (
     input  logic       clk,       // the 200 kHz chopping clock

@@ -1,7 +1,4 @@
-// Reset test of afe_ctrl: rst_n low from time 0 with clk running, three instances whose cfg
-// inputs are driven, X, or undriven (z) in reset. Counts the output bits that are X or Z at each
-// check (1 ps after reset asserts, after rising edges in reset, after release, after rising edges
-// that follow); prints reset_unknowns = N, and reset_mismatches = N for known values other than 16/1.
+// Reset test of afe_ctrl: no unknown output after reset.
 `timescale 1ns / 1ps
 module afe_ctrl_reset_tb;
     localparam logic [5:0] RESET_WORD = {5'd16, 1'b1};

@@ -1,9 +1,4 @@
-// Self-checking bench of afe_ctrl: loads at random phase against clk, at and inside the loading
-// rule's limits, words with cfg_load low, resets in mid-activity. A scoreboard written from the
-// rules judges the settled values of every time step. +seed=N (default 1), +loads=N (default 4000).
-// afe_ctrl drives the real-number model model/bridge_afe.sv (+bridge_afe_params=FILE, written by
-// tb/model_params.py): its controls are watched at its ports, and directed phases after the random
-// loads check that the trim word reaches its filter and chop_en its gain.
+// Self-checking testbench of afe_ctrl around the real-number model.
 `timescale 1ns / 1ps
 module afe_ctrl_tb;
     localparam longint T = 64'd5_000_000;         // clk period in ps (200 kHz)

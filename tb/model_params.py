@@ -1,6 +1,3 @@
-"""Parameter file of model/bridge_afe.sv for the logic bench (tb/afe_ctrl_tb.sv): round values,
-not a corner, written with model/extract.py's writer. tb/afe_ctrl_tb.sv states the same values.
-Usage: python3 tb/model_params.py FILE"""
 import sys
 from pathlib import Path
 

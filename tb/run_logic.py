@@ -1,9 +1,3 @@
-"""Runs afe_ctrl's benches in Icarus from the project root: tb/afe_ctrl_tb.sv with the model
-model/bridge_afe.sv at fixed seeds, and tb/afe_ctrl_reset_tb.sv, in $SIGNOFF_DIR (else build/logic).
-The model's parameter file is written there first by tb/model_params.py. The seeds and the reset
-test run side by side. Prints failures = N (the bench's failures over its seeds, plus reset values
-that are known but not 16/1) and reset_unknowns = N. Exits non-zero, printing no figure, if a tool
-is missing, the parameter file cannot be written, a compile or run fails, or a line is missing."""
 import importlib.util
 import os
 import re

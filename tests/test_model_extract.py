@@ -1,4 +1,3 @@
-"""Known-answer tests of the model's parameter extraction (model/extract.py) and of the model."""
 import subprocess
 
 import numpy as np

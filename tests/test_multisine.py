@@ -1,4 +1,3 @@
-"""Known-answer tests of the design-review runs model/multisine.py and model/longnoise.py."""
 import subprocess
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""Known-answer tests of the offset bench's measurement (exact mean of a chopped record)."""
 import sys
 
 import numpy as np

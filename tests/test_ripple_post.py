@@ -1,4 +1,3 @@
-"""Known-answer tests of the ripple bench's measurement (peak-to-peak less the running mean)."""
 import sys
 
 import numpy as np

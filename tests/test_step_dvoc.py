@@ -1,11 +1,3 @@
-"""Known-answer test of the step bench's bridge formula (design review R5).
-
-The chain fixture computes the bridge's open-circuit step from its own vdd and arms.
-This runs that very fixture in ngspice, with a stand-in for the IP that draws nothing
-from the bridge, and checks the formula against the known values (a 3.911-ohm step of
-one 350-ohm arm: 4.50 mV at 1.62 V, 5.50 mV at 1.98 V) and against the bridge's own
-node voltages after the step.
-"""
 import re
 import subprocess
 

@@ -1,4 +1,3 @@
-"""Known-answer tests of the step bench's gain and settling measurement."""
 import math
 import sys
 

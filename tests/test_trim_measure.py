@@ -1,4 +1,3 @@
-"""Known-answer tests of the trim's measurement: synthetic filter-output records."""
 import math
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""Known-answer tests of the binary search on synthetic r(N) tables."""
 import math
 
 import pytest

@@ -1,1 +1,0 @@
-"""Production trim of the anti-alias corner: measure, search, run."""

@@ -1,13 +1,3 @@
-"""One trim measurement: r(N) = A(10 kHz) / A(DC) of lpf at one code, from one transient.
-
-The stimulus (differential, at the filter input) is three segments:
-  0 .. T_DC          +V_DC       (the filter settles; the last DC_WINDOW is averaged)
-  T_DC .. 2 T_DC     -V_DC       (likewise)
-  2 T_DC .. T_END    V_TONE sin(2 pi F_TONE (t - 2 T_DC))
-A(DC) is the difference of the two levels over 2 V_DC, so the filter's own output offset
-(unchopped, up to ~16 mV at 3 sigma) drops out (design review R6). A(10 kHz) is the tone's
-amplitude, fitted over TONE_PERIODS whole periods after TONE_SETTLE, over V_TONE.
-"""
 import math
 
 from afe.wave import RecordError, read_wrdata, tone, window_mean

@@ -1,13 +1,3 @@
-"""Trim the anti-alias corner of lpf with bias_dac at this corner's process and supply.
-
-Runs as signoff's command bench `trim` (it sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_VDD). At 27 C it binary-searches the code for -3 dB at 10 kHz in at
-most six transient measurements; then, with that code, it takes fc by .ac at 27, -40 and
-105 C. It prints fc_err_pct (worst |fc/10 kHz - 1| of the three), measurements, code,
-and fc at N = 0, 16 and 31 at 27 C (design review R1: fc(0) <= 9 kHz, fc(31) >= 11 kHz).
-Any failed simulation, or a record that is missing, truncated or garbled, stops it with a
-non-zero exit and no code.
-"""
 import os
 import subprocess
 import sys

@@ -1,11 +1,3 @@
-"""Binary search for the code whose corner is nearest 10 kHz, in at most six measurements.
-
-r(N) = A(10 kHz)/A(DC) rises with N (fc is proportional to 16 + N). Bits are set MSB
-first, each kept while r stays below 1/sqrt(2): five measurements leave the last code
-below the threshold, c, and the first above, c + 1. The sixth measures whichever of the
-two is not yet known and picks the one nearer the threshold in dB. A response that never
-crosses -3 dB inside the code range, or a pick at a rail (0 or 31), is a failed trim.
-"""
 import math
 
 from trim.measure import THRESHOLD

@@ -1,14 +1,3 @@
-"""Draw the datasheet's plots from the run folder of `signoff run signoff/bridge_afe.toml`.
-
-    python doc/plots/plot_datasheet.py [SPEC_DIR] [RUN_NAME]
-
-SPEC_DIR is the run's spec folder (default build/signoff/bridge_afe/spec), RUN_NAME the words
-that name the run in each plot's title and in the table. Reads the tt records that the benches
-leave there: step/tt (step_out.txt and run.log), noise/tt (noise_spectrum.txt and run.log) and
-model/tt (ac_N.txt, the filter's .ac magnitude at each code N). Writes doc/plots/step_tt.png,
-lpf_tt.png, noise_tt.png and code_corner_tt.png, and doc/plots/code_table_tt.md. The PNGs and the
-table are generated: rerun this after the run. A missing or garbled record stops it.
-"""
 import re
 import sys
 from pathlib import Path

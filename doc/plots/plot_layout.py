@@ -1,6 +1,3 @@
-"""Draws each drawn block's GDS (build/gds/CELL.gds, from `make layout`) as a small PNG in
-doc/plots/layout_CELL.png, with the kit's KLayout layer colours. Run: $PYTHON_EXE
-doc/plots/plot_layout.py (the klayout module). A missing GDS is an error."""
 import os
 import sys
 from pathlib import Path
