@@ -1,13 +1,7 @@
-* stb_lpf: loop gains of the Gm-C filter's own feedback loops (Middlebrook double injection)
+* stb_lpf: loop gains of the Gm-C filter's feedback loops and of tune_amp's Vref level loop
 *
-* The lpf is rebuilt here from its leaf cells with the same wiring as cells/lpf.spice (keep the
-* two in step), because each loop is broken inside it: a 0 V probe Vp (ac in run 1) in series
-* between the loop's driving node d and its loaded node l, and a current Ip into d (ac in run 2).
-* Tv = -v(d)/v(l), Ti = (1 - i_f)/i_f with i_f = -i(Vp), T = (Tv Ti - 1)/(Tv + Ti + 2); the DC point
-* is untouched. Loops: node-1 CM (G3's sense -> loads of G1 and G3), output CM (G4's sense -> G2 and G4), master CM,
-* tuning (tune_amp's vtune -> the five cells' follower currents). The Vref level loop inside
-* tune_amp is not broken here. Bias: bias_dac from the bench's 1 uA PTAT iref and trim word
-* (benches/ref_trim.inc), code N = 16; its vcm feeds the cells and the input's common mode.
+* The lpf is rebuilt here from its leaf cells so that its loops can be broken. Keep its wiring in
+* step with cells/lpf.spice.
 .param code = 16
 Vdd vdd 0 {vdd}
 .include benches/ref_trim.inc
@@ -23,7 +17,7 @@ XG3 vdd 0 von vop n1p n1n vcm vtl t3 cm1l cm1d gm_cell k=3
 XG4 vdd 0 n1p n1n vop von vcm vtl t4 cm2l cm2d gm_cell
 XG2 vdd 0 von vop vop von vcm vtl t2 cm2l cmo2 gm_cell
 XGM vdd 0 vrp vrn vsp vsn vcm vtl t5 cmml cmmd gm_cell
-XTA vdd 0 vcm iv itune vrp vrn vsp vsn vtd tune_amp
+XTA vdd 0 vcmt iv itune vrp vrn vsp vsn vtd tune_amp
 XC1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=90
 XC1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=90
 XC2a vop von sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=11
@@ -40,15 +34,22 @@ Cw_vt vtl 0 100f
 * the 10 pF-per-side load
 Clp vop 0 10p
 Cln von 0 10p
-* probes
+* probes: Vp from the loaded node l to the driving node d, Ip into d
+* node-1 CM
 Vp1 cm1l cm1d dc 0 ac 0
 Ip1 0 cm1d dc 0 ac 0
+* output CM
 Vp2 cm2l cm2d dc 0 ac 0
 Ip2 0 cm2d dc 0 ac 0
+* master CM
 Vp3 cmml cmmd dc 0 ac 0
 Ip3 0 cmmd dc 0 ac 0
+* tuning
 Vp4 vtl vtd dc 0 ac 0
 Ip4 0 vtd dc 0 ac 0
+* Vref level loop. It closes inside tune_amp, so no pin of the cell breaks it. It is driven at
+* the level OTA's reference pin instead, and T = H/(1 - H) with H = v(xta.vm)/v(vcmt).
+Vp5 vcmt vcm dc 0 ac 0
 .control
 set num_threads=1
 op
@@ -109,5 +110,41 @@ foreach k 1 2 3 4
   alter ip$k ac = 0
 end
 echo "pm_min_deg = $pmmin"
+
+* LEVEL LOOP
+alter vp5 ac = 1
+ac dec 20 1 100meg
+let h = v(xta.vm)/v(vcmt)
+let t = h/(1 - h)
+let tdb = db(t)
+let ph = 180/pi*cph(t)
+* first 0 dB fall, phase interpolated in dB as above
+let found = 0
+let k = 1
+let np = length(tdb)
+while k < np
+  if found = 0
+    if tdb[k-1] > 0
+      if tdb[k] <= 0
+        let pm_level_deg = 180 + ph[k-1] + (ph[k] - ph[k-1])*(0 - tdb[k-1])/(tdb[k] - tdb[k-1])
+        let found = 1
+      end
+    end
+  end
+  let k = k + 1
+end
+if found = 0
+  echo "stb_lpf: level loop gain has no 0 dB crossing"
+  quit 1
+end
+* the level OTA's common-mode gain turns this T over far below crossover (to a sign change at
+* 1 Hz at some corners), so the margin is folded both ways
+while pm_level_deg > 180
+  let pm_level_deg = pm_level_deg - 360
+end
+while pm_level_deg <= -180
+  let pm_level_deg = pm_level_deg + 360
+end
+echo "pm_level_deg = $&pm_level_deg"
 .endc
 .end

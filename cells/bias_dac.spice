@@ -7,8 +7,36 @@ xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=5 ad=0.58 as=0.58 pd=4.
 * ---- fixed PTAT outputs (m copies: ratio accuracy, not matching, matters here) ----
 * ibias_ota 10 uA: 50 units, Vdsat ~ 0.12 V, L = 8 for output resistance
 xota ibias_ota iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* iv 2 uA: 10 units
-xiv  iv        iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- iv: a PTAT voltage across a resistor matched to R_v ----
+* tune_amp's Vref = iv R_v must rise with T as I(N) does, so iv is the Vgs difference of a 1:4
+* pair in weak inversion over a copy of one R_v half, and G loses R_v's +0.51e-3/K. Both sides
+* run at 200 nA on one body, which takes most of the slope factor n out: v(vx) = 43.5 mV at
+* 27 C, 34.5 at -40 C, 54.3 at 105 C, the same at tt, ss and ff within 0.1 mV.
+xvr vpg iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 200 nA unit
+xvp vpg vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 200 nA into each side; L = 8 for output resistance
+xvpb vgb vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvpd vgd vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dense side: 2 units of 16/4 (inversion coefficient ~0.05 at 200 nA); sense of the loop
+xva_0 vgd vgb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xva_1 vgd vgb vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* sparse side: 8 units, diode from vgb down to vx; L = 4 keeps DIBL between the sides' Vds small
+xvb_0 vgb vgb vx vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xvb_1 vgb vgb vx vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xvb_2 vgb vgb vx vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xvb_3 vgb vgb vx vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xvb_4 vgb vgb vx vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xvb_5 vgb vgb vx vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xvb_6 vgb vgb vx vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xvb_7 vgb vgb vx vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* cascode: iv from the pin into vx; lvt so that vgd stays near vgb (Vds of the two sides)
+xvc iv vgd vx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* R_v's unit: w = 0.69, l = 46.75, so that head share and coefficient follow R_v
+xvrm vx vss vss sky130_fd_pr__res_high_po w=0.69 l=46.75
+* the sparse side's 200 nA leaves through vx too: one more unit returns it at the pin
+xvk iv iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* loop pole at vgd: PMOS-lvt gate capacitor to vdd, ~3.4 pF (400 um^2), 75 deg at every corner
+xvcc vdd vgd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 
 * ---- DAC units: 200 nA each, separate instances (one mismatch draw each); base 16 units ----
 xubase_00 dbase iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -15,24 +15,27 @@ XND   nr    nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 XNS   vsp   nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- Vref: R_v in two halves about the midpoint vm ---------------------------------------------
-* res_high_po w=0.69 (matched halves): 2 x 46.75 um ~ 2 x 22 kOhm, R_v ~ 44 kOhm, Vref ~ 89 mV
-* at 2 uA with I(N)/2 injected: G = (I(N)/2)/(iv R_v) = 3.56 uS at N = 16 as before, fc(16) ~
-* 10.75 kHz at tt, so that the code brackets 10 kHz at every corner (design review R1)
+* res_high_po w=0.69 (matched halves): 2 x 46.75 um ~ 2 x 22 kOhm, R_v ~ 44 kOhm. bias_dac sinks
+* iv as a PTAT voltage (43 mV at 27 C) over a third such half, so Vref ~ 87 mV at 27 C at every
+* res corner and PTAT like I(N): G = (I(N)/2)/Vref holds over temperature; fc(16) ~ 11.6 kHz at tt
 XRVA vrp vm vss sky130_fd_pr__res_high_po w=0.69 l=46.75
 XRVB vm vrn vss sky130_fd_pr__res_high_po w=0.69 l=46.75
 * short tail segment from vrn to the DAC sink pin, so that vrn and iv are distinct ports
 XRX vrn iv vss sky130_fd_pr__res_high_po w=0.69 l=3
-* PMOS feeding vrp with iv (gate from the level OTA); 6 units in parallel at 2 uA
-XMT   vrp   gd    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
-* level OTA: NMOS-lvt pair (vm on the diode side: vm up -> gd up -> less current into vrp)
-XA1   da    vm    ta   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XA2   gd    vcm   ta   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS feeding vrp with iv (gate from the level OTA): 24 units at 2 uA for gm ~ 24 uS, which puts
+* the Miller capacitor's right-half-plane zero at 4x the loop's crossover or more
+XMT   vrp   gd    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24
+* level OTA: NMOS-lvt pair (vm on the diode side: vm up -> gd up -> less current into vrp), L = 4
+* for a smaller gm and more gain; loads one gm_cell unit each
+XA1   da    vm    ta   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XA2   gd    vcm   ta   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAL1  da    da    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAL2  gd    da    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* its tail, I(N)
-XAT   ta    nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-* Miller compensation of the level loop (gd -> vrp), MIM 0.5 pF
-XCM gd vrp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* its tail, I(N)/2 (one unit): gm ~ 3.6 uS at N = 16
+XAT   ta    nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Miller compensation of the level loop (gd -> vrp), MIM 45 x 45 um, 4 pF: crossover gm/(2 pi C)
+* ~ 140 kHz at N = 16, well under the pole at vrp (the master's inputs and R_v)
+XCM gd vrp sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * --- tuning OTA: vtune = A (vsp - vsn) -----------------------------------------------------------
 * R_L across the master's outputs: 250 kOhm (1 MOhm left 57 deg at ss_cold, N = 31; 500 kOhm

@@ -30,7 +30,7 @@ Findings
      - serious
      - master-slave tuning (a fifth gm_cell and tune_amp set vtune so that G = I(N)/Vref)
      - trim bench, rows cutoff and trim_steps at five corners; stb_lpf breaks the tuning loop
-     - met: cutoff 6.31 to 9.49% over the five corners, 5 measurements, fc(0) at most 7.79 kHz and fc(31) at least 12.42 kHz (trim at five corners, schematic, new filter); CI figure in the README
+     - met: cutoff 1.19 to 2.70% over the five corners after R19, 5 measurements, fc(0) at most 7.01 kHz and fc(31) at least 14.39 kHz (trim at five corners, schematic, PTAT iv generator, 2026-12-24); CI figure in the README
    * - R2
      - full scale plus the chopped OTA offset overdrives G1; its cubic term rectifies the
        square wave and lowers the gain
@@ -315,6 +315,11 @@ list.
      - 8.27, 0.691
      - 6.85, 20
      - 4.50 / 12.76
+
+After R19 (the PTAT iv generator) the trim was run again at the six crossings on 2026-12-24
+(``signoff sim benches/crossings.toml trim``): cutoff error 0.28 to 3.61%, 5 measurements each,
+fc(0) at most 6.95 kHz and fc(31) at least 14.66 kHz. The trim rows of the table above are from
+the run before it.
 
 Limits these figures are read against: ota_gain >= 86 dB, pm_dm and pm_cm >= 60 deg, the gain
 24.5 +- 3%, cutoff error <= 10% in at most six measurements, and a trim range that brackets

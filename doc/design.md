@@ -197,7 +197,8 @@ iref: 1 uA sourced into the pin by the bench; the NMOS diode here holds it (5 un
 W/L = 2/8, 200 nA each). Every output is an NMOS sink pulling current out of the receiving
 block's pin, all from long-L devices (output resistance, compliance down to 0.3 V).
   ibias_ota = 50 units  = 10 uA (10 x iref)
-  iv        = 10 units  =  2 uA ( 2 x iref)
+  iv        = a PTAT voltage over a copy of one R_v half (43.5 mV, 1.93 uA at tt, 27 C); see
+              Cutoff error terms under tune_amp
   I(N): 16 base units + binary units 1, 2, 4, 8, 16 (trim0..trim4) of 200 nA = 10 x Iu each,
     every unit its own instance; each unit is always on and steered by an NMOS pair either
     into the summing PMOS diode or to vdd (no interrupted current source; the off switch sees
@@ -206,23 +207,25 @@ block's pin, all from long-L devices (output resistance, compliance down to 0.3 
     into one NMOS diode, mirrored 1:1 to itune and itail1..itail5 (320 .. 940 nA each).
   vcm = vdd/2 from 12 equal res_high_po segments (6 + 6), ~1.6 uA at 1.8 V, with a MIM to
     vss against the kick of the gates it feeds.
-No loop and no self-bias: every mirror follows iref from zero supply.
-Current from vdd at N = 31, tt: 10 + 2 + 9.4 + 0.94 + 6 x 0.94 + 1.6 ~ 30 uA, delivered included.
+No self-bias: every mirror follows iref from zero supply, and the iv generator's one loop runs on
+iref's 200 nA units.
+Current from vdd at N = 31, tt: 10 + 1.9 + 0.6 + 9.4 + 0.94 + 6 x 0.94 + 1.6 ~ 30 uA, delivered
+included (0.6 uA: the iv generator's three 200 nA branches).
 
 ## tune_amp (cells/tune_amp.spice)
 tune_amp: master-slave tuning loop of the Gm-C filter
 
-Makes vrp - vrn = Vref = iv * R_v (res_high_po, about vcm; ~ 89 mV) for the master gm_cell's
+Makes vrp - vrn = Vref = iv * R_v (res_high_po, about vcm; ~ 87 mV at 27 C) for the master gm_cell's
 inputs, injects I(N)/2 against the master's output current at vsp (sink) and vsn (source), and
 drives vtune from vsp - vsn, so that at balance the master's G * Vref = I(N)/2,
 G = (I(N)/2) / (iv * R_v). Half the current against half the resistor keeps G where it was and
 keeps the master's signal small: its large-signal G must equal the slaves' small-signal G at
-every temperature, and Vref, PTAT times R_v, spans 1.75x from -40 to 105 C.
+every temperature, and Vref, PTAT, spans 1.57x from -40 to 105 C (68.9 to 108.4 mV).
 vtune is the gate of the PMOS sources of the five gm_cells' follower currents (lower vtune:
 more current, larger triode gate drive, larger G).
 
 Ports: vdd vss vcm iv itune vrp vrn vsp vsn vtune
-  iv    : bias_dac sinks 2 uA from this pin; it is the current through R_v (vrp -> vrn -> iv).
+  iv    : bias_dac sinks iv (1.93 uA at tt, 27 C) from this pin; it is the current through R_v (vrp -> vrn -> iv).
   itune : bias_dac sinks I(N) from this pin (diode-connected PMOS here).
   vsp, vsn : the master's vop, von (the master drives +G*Vref into vop).
 Loops: (1) Vref level: a 5-transistor OTA compares the midpoint of R_v with vcm and drives the
@@ -231,6 +234,130 @@ the error current into a voltage, a 5-transistor OTA integrates it on C_c at vtu
 Start-up: vtune high gives no follower current and G ~ 0, vsp is pulled low by the I(N)/2 sink,
 vsn high, and the OTA drives vtune down; vtune low gives G too large and drives it up: no rest
 at a rail.
+
+### Vref level loop
+
+The level loop sets only the common mode of the master's inputs. Vref is iv times R_v whatever
+the loop does, and an error of vm against vcm reaches G only through the master's input common
+mode (at most 0.06 %/mV), so the loop can be slow. It is a two-stage Miller loop: the level OTA
+(gm1, its pair at I(N)/4 a side) drives the gate of XMT (gm2, at iv), whose drain sees the
+high impedance of bias_dac's iv sink and the master's input capacitance through R_v. With the
+Miller capacitor C_M the crossover is gm1/(2 pi C_M), and the right-half-plane zero gm2/(2 pi C_M) stays gm2/gm1 above it
+whatever C_M is, so the margin needs gm2 well above gm1 as well as a crossover far under the
+pole at vrp.
+
+The first cut (pair 2/2 on a tail of I(N), XMT of 6 units, 0.5 pF) crossed at 1.8 MHz at tt,
+N = 16, with gm2/gm1 = 2. It kept 12.6 to 23.6 deg at N = 16 and 7.6 deg at ss_cold, N = 31
+(stb_lpf). The kept sizes are a tail of
+I(N)/2, a pair of L = 4, XMT of 24 units (gm2 of 22 to 25 uS) and C_M = 4 pF (a 45 x 45 um MIM).
+The crossover is then 137 kHz at tt, N = 16, against 140 kHz from gm1/(2 pi C_M), and the loop
+gain at 1 Hz is 74 to 87 dB (scratch copies of stb_lpf with a Middlebrook break at XA1's gate,
+five corners, codes 0, 16 and 31).
+
+| pm_level_deg (stb_lpf, signoff sim) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| N = 0 | not run | not run | 87.2 | not run | 83.7 |
+| N = 16 | 78.3 | 76.5 | 79.4 | 77.8 | 79.4 |
+| N = 31 | 74.1 | 69.1 | 74.9 | 74.0 | 75.9 |
+
+The loop closes inside the cell, from vm to XA1's gate, and no pin of tune_amp lies in it. A
+Middlebrook break at the iv pin only separates the loop from the sink, a one-port, for which
+Tv Ti = 1 and T = 0. Such a probe read |T| under -60 dB from 1 Hz to 100 MHz (scratch stb_lpf,
+tt and ff_hot). stb_lpf therefore drives the level OTA's reference pin through a 0 V source and
+takes T = H/(1 - H) with H = v(vm)/v(vcm pin), as stb does for the OTA's common-mode loop. This
+holds while the pair answers vm and vcm alike. Against the break at XA1's gate, the bench's T
+was within 0.4% at the crossover and within 5% from 1 kHz to ten times the crossover, and its
+margin read 0.01 to 0.12 deg high (five corners, codes 0, 16 and 31). Below 1 kHz the pair's
+common-mode gain parts the two, so the bench's T there is not the loop gain.
+
+### Cutoff error terms
+
+The trim sets the code at 27 C, so the cutoff error at -40 and 105 C is the error left at 27 C
+plus the drift of fc at a fixed code. The drift was split with a scratch deck (not committed):
+the trim bench's lpf and bias_dac with 0 V probes on iv and itune, and a k = 1 gm_cell fed a copy
+of I(N) on the filter's vtune with its outputs held at vcm, run by .op and .ac at the trimmed
+code at 27, -40 and 105 C. Each term is its share of fc in %, against 27 C. Vref/T is the drift
+of Vref against the PTAT reference (fc follows its inverse), with R_v's own share in brackets;
+I(N)/T is the drift of the mirror chain to I(N). In the design kept below, iv carries R's
+coefficient the other way, and only the bracket's remainder is left in Vref/T. The tuning
+error is the tune OTA's v(vsp) - v(vsn) across R_L, which leaves the master's current off
+I(N)/2 by 1 to 2%. Master
+against slaves is the probe cell's G over the master's, and the rest is fc over the probe's G
+(capacitors and Q). The trim bench sets its own temperatures, so ss_hot and ss_cold (ss, 1.62 V,
+passives high) give one result, and so do ff_hot and ff_cold. Pairs are -40 / 105 C.
+
+With iv = 2 x iref from ten units (the previous bias_dac; trim bench at five corners, scratch split):
+
+| corner | code | code step at 27 C | Vref/T (R_v) | I(N)/T | tuning error | master against slaves | rest | error at -40 / 105 C |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12 | -1.79 | +3.04 (+2.88) / -4.49 (-4.41) | +0.16 / -0.21 | +0.76 / -0.34 | +0.41 / -0.30 | +0.16 / -0.18 | +2.71 / -7.16 |
+| ss_hot, ss_cold | 21 | -1.41 | +3.22 (+2.88) / -4.60 (-4.41) | -0.86 / +0.49 | +0.73 / -0.35 | +0.07 / -0.22 | +0.17 / -0.29 | +1.86 / -6.31 |
+| ff_hot, ff_cold | 4 | -3.61 | +2.85 (+2.88) / -4.37 (-4.41) | +1.22 / -0.89 | +0.81 / -0.21 | +0.84 / -0.53 | +0.19 / -0.19 | +2.22 / -9.48 |
+
+R_v's body coefficient was the largest term at every corner. The code step came second at ff:
+the transient search reads fc 1.0 to 1.5% above .ac at the codes it picks, so it kept code 4
+(-3.61% by .ac) over code 5 (+1.01%) at ff, 12 (-1.79%) over 13 (+1.62%) at tt and 21 (-1.41%)
+over 22 (+1.18%) at ss (scratch split, .ac at the neighbouring codes).
+
+**Kept: iv from a PTAT voltage.** bias_dac now sinks iv = v(vx)/R, where v(vx) is the
+difference of the gate-source voltages of a 1:4 NMOS pair (2 and 8 units of 16/4) at 200 nA a
+side, in weak inversion on one body, and R is a copy of one R_v half (res_high_po w = 0.69,
+l = 46.75). The sparse side is a diode from the common gate line down to vx, the dense side's
+drain drives an lvt cascode that carries the pin's current into vx, and a 200 nA unit at the
+pin returns the sparse side's current. Vref = v(vx) R_v/R: the resistors cancel, so Vref no
+longer moves with R_v's coefficient or with the res corner, and follows the reference as I(N)
+does. v(vx) is 34.5, 43.5 and 54.3 mV at -40, 27 and 105 C, equal at tt, ss and ff within
+0.1 mV (a standalone deck of the generator with its pin held at 0.75 V, not committed). Its
+slope is about 1.15 Ut ln 4 with a 3 mV offset, so Vref/T moves fc by -2.1 / +0.9%, against
+the tuning error and the I(N) drift. With a 3.4 pF PMOS-lvt gate capacitor at the dense side's
+drain its loop keeps 74.6 to 76.4 deg at a 126 to 138 kHz crossover (the same deck, broken at
+the cascode's gate, at tt, ss and ff, -40 and 105 C).
+
+| corner | code | code step at 27 C | Vref/T (R_v) | I(N)/T | tuning error | master against slaves | rest | error at -40 / 105 C |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11 | -1.50 | -2.09 (+2.88) / +0.92 (-4.41) | +0.17 / -0.19 | +0.90 / -0.49 | +0.25 / +0.03 | +0.12 / -0.15 | -2.16 / -1.40 |
+| ss_hot, ss_cold | 16 | -0.71 | -2.08 (+2.88) / +0.90 (-4.42) | -0.86 / +0.49 | +0.96 / -0.53 | -0.12 / +0.18 | +0.12 / -0.21 | -2.70 / +0.12 |
+| ff_hot, ff_cold | 7 | -0.70 | -2.11 (+2.88) / +0.94 (-4.41) | +1.19 / -0.86 | +0.81 / -0.29 | +0.69 / -0.13 | +0.14 / -0.13 | -0.02 / -1.18 |
+
+The worst cutoff error went from 9.49% (ff_hot) to 2.70% (ss_hot and ss_cold), in 5
+measurements at every corner (trim at five corners, signoff sim, schematic):
+
+| trim | tt | ss_hot, ss_cold | ff_hot, ff_cold |
+|---|---|---|---|
+| fc_err_pct, before | 7.17 | 6.31 | 9.49 |
+| fc_err_pct, now | 2.16 | 2.70 | 1.19 |
+| code, before / now | 12 / 11 | 21 / 16 | 4 / 7 |
+| fc(0) / fc(31) (kHz), before | 5.72 / 16.18 | 4.37 / 12.42 | 7.79 / 21.76 |
+| fc(0) / fc(31) (kHz), now | 5.95 / 16.79 | 5.09 / 14.39 | 7.01 / 19.68 |
+
+Vref is now 86.8 mV at 27 C at every corner, where it was 78.5 (ff) to 100.4 mV (ss), so the
+code range moved in from both ends. At the crossings (make crossings' trim bench) the error is
+0.28 to 3.61% with fc(0) at most 6.95 kHz and fc(31) at least 14.39 kHz:
+
+| crossing | fc_err_pct | code | fc(0) / fc(31) (kHz) |
+|---|---|---|---|
+| ss_cold_rctyp | 3.14 | 12 | 5.74 / 16.20 |
+| ff_hot_lv | 3.32 | 8 | 6.60 / 18.73 |
+| ss_rclow_lv | 0.66 | 9 | 6.55 / 18.39 |
+| ss_rclow_hv | 2.89 | 7 | 6.95 / 19.36 |
+| ff_rchigh_lv | 3.61 | 15 | 5.15 / 14.66 |
+| ff_rchigh_hv | 0.28 | 14 | 5.47 / 15.41 |
+
+The filter's other figures, with the previous and the new bias_dac on the same gm_cell and
+tune_amp (signoff sim, schematic):
+
+| bench, corner | before | now |
+|---|---|---|
+| stb_lpf pm_min_deg, tt / ss_hot / ss_cold / ff_hot / ff_cold | 64.9 / 65.8 / 67.2 / 62.8 / 65.9 | 65.0 / 65.7 / 69.4 / 62.8 / 65.8 |
+| lpf_h0 h0_err_pct, ss_hot / ff_cold | 0.250 / 0.076 | 0.276 / 0.080 |
+| lpf_noise vn_lpf_bridge_nv, tt / ss_hot | 7.20 / 9.76 | 6.90 / 7.72 |
+| step gain / settle_us, tt (the chain, drawn core extracted) | 24.571 / 41.96 | 24.571 / 40.52 |
+
+G's linear range scales with Vref, so at ss, where Vref fell from 100.4 to 86.8 mV, H(0) at
+full scale and N = 31 compresses more (0.9975 to 0.9973, lpf_h0 at ss_hot), while G at code 16
+is 16% higher there and the filter's noise lower. A power-up of lpf with bias_dac from zero
+supply (scratch, code 16, tt at 27 C, ss and ff at -40 C, ss at 105 C) brought Vref within 1%
+by 35 to 49 us and the tuning error under 5 mV by 54 to 64 us.
 
 ## afe_ctrl (rtl/afe_ctrl.sv, flow/)
 
@@ -294,3 +421,148 @@ y = v(outp) - v(outn). The chopper sign is m = +1 in phase A (clk high, or chop_
   reference starts unchopped and is within +-0.04 % at 40 to 60 us). Unchopped, the figures
   are 24.7838 against 24.7839. THD on the model is -66.4 dBc; lpf alone in ngspice with the same
   tone at G1 gives -63.7 dBc.
+
+## Benches (benches/)
+
+Each deck is a plain ngspice deck that signoff runs at a corner, with the corner's models, seed
+and cells. The notes below hold what a reader of a deck needs and the deck does not show.
+
+### Fixtures
+
+- chain_fixture.inc wraps bridge_afe in its bench: a bridge of four 350-ohm arms on its own
+  supply vbr (so that I(Vdd) is the IP's own current), the complementary 200 kHz clock through
+  1 kOhm with 2 ns edges, chop_en, the reference and the trim word. The deck sets drarm (the
+  step of the bottom-left arm, ohm), tstep and tedge (its start and edge), duty (clk's high time
+  over its period), chop (1 chops, 0 holds phase A) and code (the trim word N). Every logic
+  level follows v(vdd), so nothing drives an unpowered chip. The bridge's open-circuit step
+  dvoc is computed from the bench's own vdd and arms (design review R5). The clock-stop hold
+  parameters (tstop, trestart, clkhold, clkbhold) hold nothing inside any other bench's run.
+- ref_trim.inc supplies iref, a 1 uA PTAT current at 300.15 K with 50 MOhm of output
+  resistance that comes up in proportion to v(vdd), and the trim word through 1 kOhm a bit.
+- lpf_fixture.inc drives lpf with bias_dac from a differential source vd through rsrc (chop_out's
+  on-resistance) at vdd/2, with 10 pF a side, for the trim and the filter benches.
+- leaves.inc lists the leaf cells for decks run in a drawn block's own configuration, which
+  replaces that block's copy by its extraction; the other drawn blocks come from build/sim with
+  their estimated wire loads (`make wires`).
+
+### Rows
+
+- step: one arm grows by 3.911 ohm (5.00 mV open-circuit at 1.8 V, 4.50 mV at 1.62 V) with a
+  1 us edge at 60 us, chopped at code 16. step_post.py takes the gain over ten whole clock
+  periods before the step and at the end of a record 210 us past it, and settle_us as the time
+  until the output stays within 5% of 24.5 dvoc. A 100 us start gave the same gain (within
+  0.001) and settling time at the five corners. The overload deck is the same run at +10 mV
+  (8.75 ohm, the full scale at 1.62 V).
+- noise: run 1 holds both choppers in phase A (chop_en = 0) and refers the noise at lpf's input
+  to Vsig, in series with the bridge. ngspice has no periodic noise analysis, so the chopped
+  figure is the square-wave demodulation estimate vn^2 = sum over k = 1, 3, 5, 7, 9 of
+  8/(pi^2 k^2) S(k 200 kHz), whose weights sum to 0.96 of a white floor. Run 2 is a second lpf
+  with its own bias_dac at 1 kHz: the filter sits behind the demodulator, so its noise, flicker
+  included, is referred to the bridge through 24.5 and added in power (vn_chain_nv). The clocks
+  are held static and a failed DC point falls back to a 400 us transient one (design review,
+  Operating points).
+- offset: balanced bridge, chopped at code 16, clk high for 50.3% of the period (the duty limit
+  of the clk port). offset_post.py takes the exact mean of the demodulated output over the five
+  whole periods from 20 to 45 us, over 24.5. At ss_cold the run starts from ngspice's transient
+  operating point and the amplifier still settles in the third and fourth periods; the post
+  prints the first period's mean less the last's (vos_drift_uv), up to 1.7 uV there and under
+  0.05 uV elsewhere (sample 1 at ss_cold read -0.559 uV on 20 to 45 us and -0.511 on 55 to 80 us
+  of one 80 us record).
+- ripple: balanced bridge, chopped at code 16, 60 us. ripple_post.py takes the peak to peak of
+  the output less its one-period running mean over the last four periods (37.5 to 57.5 us), so
+  the filter's settling from the unchopped operating point stays out of the figure (design
+  review S6). The ripple is the OTA's chopped offset left by the filter, so it needs mismatch.
+- stb: the amplifier as in the chain with both choppers in phase A (235 ohm a side from vdd/2 for
+  the bridge and chop_in, 1 pF a side for chop_out and the G1 gates), on an ideal PTAT ibias.
+  The DM loop is broken at the OTA's output pins by Tian's method, injected antisymmetrically;
+  T = (Tv Ti - 1)/(Tv + Ti + 2). The CMFB senses the pins inside the cell, so no pin-level break
+  cuts the CM loop; its reference vcm enters through a copy of the sense network where the
+  output CM does, so T = H/(1 - H) with H the CM transfer from vcm. Both margins are folded into
+  (-180, 180].
+- ota_ol: xo is the OTA closed as in the chain, whose loaded open-loop gain at 10 Hz feeds the
+  row ota_gain. xn is the OTA alone in unity DM feedback through 1 GH inductors with its input CM
+  held at vcm, for its offset and input noise. Both on ideal PTAT ibias (7.8 uA at -40 C, 12.6 uA
+  at 105 C).
+- stb_lpf rebuilds lpf from its leaf cells with lpf's own wiring, because its loops are broken
+  inside it by Middlebrook's double injection (a 0 V series probe and a shunt current at each
+  break). Keep its wiring in step with cells/lpf.spice. The breaks are the node-1 CM loop (G3's
+  sense to the loads of G1 and G3), the output CM loop (G4's sense to G2 and G4), the master's
+  CM loop and the tuning loop (vtune to the five cells' follower currents); pm_min_deg is the
+  least of the four. tune_amp's level loop is driven from its vcm pin instead and printed apart
+  as pm_level_deg (see tune_amp). bias_dac runs from the bench's 1 uA PTAT iref and trim word
+  (ref_trim.inc) at code 16, and its vcm also sets the input's common mode.
+- powerup: vdd, and with it iref, the clock and the trim word, ramps from 0 in 10 us with the
+  clock running, from all nodes at zero (uic). After 200 us it prints idd_ua (the mean current
+  over the last ten periods), cm_err_mv (the worst common-mode error of the OTA outputs, node 1
+  and the filter outputs) and tune_err_mv, |v(vsp) - v(vsn)| of the master. A tuning loop at a
+  rail reads at least I(0)/2 x 250 kOhm = 40 mV there while every common mode is right.
+- trim (trim/run.py) and model (model/run.py) are command benches: see the trim procedure and
+  the model below.
+
+### Design-review and block benches
+
+- dc_gain: the unchopped amplifier's gain to the OTA outputs (aop - aon), read ahead of chop_out
+  because chop_out's small-signal state after a transient operating point is not the settled one.
+- lpf_h0: H(0) at N = 0, 16 and 31 as the chord between -50 and +50 mV (the filter's offset drops
+  out) and between -245 and +245 mV (full scale), budget 1 +- 0.3%, and the end slopes over the
+  last 10 mV, which show the compression.
+- lpf_noise: .noise of lpf with bias_dac at code 16, referred to the bridge through 24.5.
+- lpf_overload: code 0 (the narrowest linear range) through 2 kOhm with 245 mV plus a
+  +-128 mV, 200 kHz square wave (the OTA's 3-sigma offset times 25.5); the output's DC must stay
+  within 0.4% of 245 mV.
+- clockstop: a 5 mV step at 5 us, clk and clkb held 50 us from 250 us in one of the four static
+  states (0: clk low, 1: clk high, 2: both low, 3: both high), released where clkraw is low.
+  The reference is the mean over the ten periods before the stop, placed 245 us after the step
+  because the filter's overshoot (about 4%) and slow tail last about 200 us.
+- chop: chop_in and chop_out per phase: on-resistance, charge per edge and its p/n mismatch,
+  edge timing, clock-buffer current. The step is held at 0.1 ns because chop_out's edges come
+  about 17 ns after the sources' breakpoints and coarser steps read them 1 to 2 ns off.
+- dac: bias_dac's outputs against N with each sink held at a realistic pin voltage (1.0 V for
+  itune, itail1 to itail5 and iv, 1.1 V for ibias_ota): monotonicity, steps, compliance, vcm.
+- lpf_ac: H(0), fc and Q of lpf at one code.
+
+## Trim procedure (trim/)
+
+- One measurement (measure.py) is r(N) = A(10 kHz)/A(DC) of lpf at one code, from one transient
+  whose differential input is +V_DC, then -V_DC (the filter settles on each and the end of each
+  level is averaged), then a 10 kHz tone. A(DC) is the difference of the two levels over 2 V_DC,
+  so the filter's own output offset (unchopped, up to about 16 mV at 3 sigma) drops out (design
+  review R6). A(10 kHz) is the tone's amplitude fitted over whole periods after it settles.
+- The search (search.py) sets the bits MSB first, each kept while r stays below 1/sqrt(2), since
+  r rises with N. Five measurements leave the last code below the threshold and the first above
+  it. The sixth measures whichever of the two is not yet known and picks the one nearer the
+  threshold in dB. A response that never crosses -3 dB inside the code range, or a pick at a
+  rail (0 or 31), is a failed trim.
+- The bench (run.py) searches at 27 C, then takes fc by .ac at 27, -40 and 105 C with that code
+  and prints fc_err_pct (the worst of the three), measurements, code, and fc at N = 0, 16 and 31
+  at 27 C (design review R1 asks fc(0) <= 9 kHz and fc(31) >= 11 kHz). A failed simulation or a
+  missing, truncated or garbled record stops it with a non-zero exit and no code.
+
+## Measurement scripts
+
+- afe/wave.py reads ngspice records and fails with RecordError on a missing, empty, truncated
+  or non-numeric record, so a measurement that cannot be made is never a zero. window_mean is
+  the trapezoid integral over exactly the window, with the record interpolated at its ends.
+- The post scripts read the record that their deck wrote in $SIGNOFF_DIR and the deck's printed
+  figures in run.log. step_post.py takes levels as means over ten whole clock periods (the last
+  ten before the step and the last ten of the record). offset_post.py and ripple_post.py are
+  described with their benches. clockstop_post.py prints ref_mv and gain_before, the output's
+  extremes and largest deviation during the stop, the held clock levels, settle_us after the
+  restart (the whole record, with recovered = 0, when it never settles) and end_err_pct.
+- model/run.py runs three decks at the corner: chain_dc (the unchopped chain's DC sweep: A, a3
+  and the offset at the OTA outputs, and the unchopped DC gain), chain_tran (the chopped chain at
+  +-5 mV, 60 us each: the settling loss s, the offsets and the chopped DC gain, which is the
+  model's reference), and lpf (.ac at codes 0 to 31, and G1 alone swept at code 16). It writes
+  the parameter file, runs the model in Icarus (a DC step, chopped and not, and a 2.5 kHz tone of
+  16 mV pp) and prints gain_err_pct and thd_dbc. model/stream.py feeds the model one sample a
+  50 ns step as IEEE doubles, 16 hex digits a line.
+- model/longnoise.py builds the chopped amplifier's input noise from the noise bench's unchopped
+  spectrum (run 3 of the noise deck, 10 Hz to 2 MHz) as the output chopper leaves it: at
+  baseband f, the sum over odd k up to 9 of (2/(pi k))^2 (S(|f - k fclk|) + S(f + k fclk)),
+  scaled so that its level at 1 kHz is vn_nv. The filter's own noise is not in it.
+- tb/run_logic.py runs afe_ctrl's bench at fixed seeds around the model with round parameters
+  from tb/model_params.py (not a corner), and the reset test, side by side, and prints
+  failures and reset_unknowns.
+- doc/plots/plot_datasheet.py draws the datasheet's plots and code table from a run's spec folder
+  (`make datasheet-plots RUN=... NAME=...`); doc/plots/plot_layout.py draws the layouts from
+  build/gds with the klayout module (`make layout-plots`).

@@ -47,6 +47,8 @@ plain ngspice block decks at the corner named, unless a `signoff sim` bench is n
 | Tuning loop 35 deg at ss_cold | the follower pole at the triode gate | follower 4/10, R_L 250 kOhm (78 deg) |
 | stb_lpf printed a 408 deg margin | phase unwrap in the bench | margin folded into +-180 deg |
 | fc(31) = 10.89 kHz at ss_hot, below the 11 kHz that the trim range needs (R1) | nominal corner at exactly 10 kHz at N = 16 | R_v shortened: G = 3.56 uS at N = 16 (worst fc(31) 11.68 kHz, worst fc(0) 8.15 kHz) |
+| A Middlebrook probe at tune_amp's iv pin read the Vref level loop's gain under -60 dB at every frequency (scratch stb_lpf, tt and ff_hot) | the loop closes inside tune_amp, from vm to the level OTA; the iv pin only ties it to bias_dac's sink, a one-port, for which the double injection gives T = 0 | stb_lpf drives the level OTA's reference pin through a 0 V source and takes T = H/(1 - H), within 0.12 deg of a break at XA1's gate in a scratch copy |
+| Vref level loop 17.3 deg at tt, 12.6 at ff_hot (N = 16) and 7.6 at ss_cold, N = 31 (stb_lpf) | crossover at 1.8 MHz (gm 7.1 uS over 0.5 pF) beside the pole at vrp, and XMT's gm (15 uS) put the right-half-plane zero only 2x above it | tail I(N)/2, pair L = 4, XMT 24 units, 4 pF: 69.1 deg at worst (stb_lpf, ss_hot, N = 31) |
 | Open: H(0) 0.9958 at ss_hot N = 31 with bias_dac (budget 1 +- 0.3%) | PTAT I(N) 27% above the ideal sweep's value: cascodes at 0.28 V against 0.18 V Vdsat, the lower input device in triode | open; rebalance the cascode bias for the hot current density |
 | Open: the filter's noise referred to the bridge is 71.8 nV/rtHz at tt and 96.6 at ss_hot at 1 kHz (lpf_noise), against a 10 nV/rtHz budget (R8) | one gm_cell at tt (I(N) = 640 nA, G = 3.56 uS): input noise 924 nV/rtHz at 1 kHz (xi 183), 411 at 10 kHz (xi 36); at 1 kHz 89% of it is flicker of the 16 NMOS tail units (2/4 um), each split tail's gm is about 13 G and puts its noise straight into the output | open; a scratch study: larger units with res_high_po degeneration on tails and loads (same G) gives xi 11 at 1 kHz; with G and C doubled the filter reaches 11.7 nV/rtHz (tt) and 15.5 (ss_hot) at +26 uA; not yet in the cell |
 | Open: no DC solution of lpf with bias_dac at ss_cold N = 16 in a block deck; ngspice's fallback lands 147 mV off | not found yet (a second equilibrium of a CM loop is possible) | open; the power-up transient at that corner settles right |
@@ -118,3 +120,10 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 | gain_err_pct 5.58% at ss_cold (model 24.541, chain 23.243) | the chopped chain's reference run started from ngspice's 10 us transient operating point, and the filter was still far from settled over 40 to 60 us (the step bench's settled gain there is 24.520) | `optran 1 1 1 1u 400u 0` in that deck, as the noise and dc_gain decks take |
 | `alterparam` and `reset` over the 32 codes cost about 2 minutes of the model bench | each reset reads the kit again | five voltage sources on the trim pins, stepped with `alter` (26 s) |
 | the first planted tuning-loop fault, tune_amp's integrating capacitor at half its units (5 pF), was not caught: pm_lpf 60.16 deg at ss_cold against 60 | the second-phase filter's tuning loop has more margin than the first (49 deg with 5 pF then) | the fault is the capacitor left out of the netlist: 48.1 deg at ss_cold |
+
+## Third phase: the cutoff
+
+| what failed | cause | fix |
+|---|---|---|
+| Cutoff error after the 27 C trim 6.31 to 9.49% (trim at five corners, worst ff_hot), half a point under the 10% limit | Vref = iv R_v with iv from the PTAT reference, so fc followed R_v's body coefficient: -4.41% at 105 C and +2.88% at -40 C (scratch split at the trimmed code); at ff the code step at code 4 added -3.61% | iv as a weak-inversion 1:4 pair's Vgs difference over a copy of one R_v half (bias_dac): 1.19 to 2.70% (trim at five corners) |
+| The iv generator's loop kept -3 to 17 deg (standalone deck of the generator at tt, ss and ff, -40 and 105 C) | one gain node (the dense side's drain) with no capacitor of its own, crossing at 5 to 10 MHz beside the loop's next poles | 3.4 pF PMOS-lvt gate capacitor from that node to vdd: 74.6 to 76.4 deg at 126 to 138 kHz (0.8 pF of MIM gave 53.6 to 58.7 deg) |
