@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/bridge_afe.toml
 
-.PHONY: setup sim test pytest signoff layout wires layout-plots datasheet-plots model_tt noise_tt multisine longnoise clockstop crossings overload lpf_h0 lpf_noise blocks
+.PHONY: setup sim test pytest signoff layout wires extracted layout-plots datasheet-plots model_tt noise_tt multisine longnoise clockstop crossings overload lpf_h0 lpf_noise blocks
 
 # Drawn blocks: one Magic script each (layout/CELL.tcl) writes build/gds/CELL.gds.
 LAYOUTS := chop_in ota_fc rfb
@@ -17,7 +17,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # The main job: the whole chain at typical amplifies a bridge step and prints its figures.
-sim: setup layout wires
+sim: setup layout wires extracted
 	$(SIM) step --corner tt
 
 # What CI runs: the known-answer tests, then signoff on every configuration in signoff/.
@@ -26,23 +26,23 @@ test: pytest signoff
 pytest: setup
 	python -m pytest -q tests
 
-signoff: setup layout wires
+signoff: setup layout wires extracted
 	@set -e; for cfg in $(CONFIGS); do echo "== signoff run $$cfg"; signoff run $$cfg; done
 
 # Longer runs for the design review, recorded in doc/design_review.rst (failures too).
-overload: setup   # R2: +10 mV full scale at ss_cold; lpf driven with 245 mV +- 128 mV at 200 kHz
+overload: setup extracted   # R2: +10 mV full scale at ss_cold; lpf driven with 245 mV +- 128 mV at 200 kHz
 	$(SIM) overload --corner ss_cold
 	$(SIM) lpf_overload --corner ss_cold
 
-lpf_h0: setup     # R7: lpf H(0) at N = 0, 16, 31 at ss_hot and ff_cold
+lpf_h0: setup extracted     # R7: lpf H(0) at N = 0, 16, 31 at ss_hot and ff_cold
 	$(SIM) lpf_h0 --corner ss_hot
 	$(SIM) lpf_h0 --corner ff_cold
 
-lpf_noise: setup  # R8: lpf with bias_dac, noise referred to the bridge, at tt and ss_hot
+lpf_noise: setup extracted  # R8: lpf with bias_dac, noise referred to the bridge, at tt and ss_hot
 	$(SIM) lpf_noise --corner tt
 	$(SIM) lpf_noise --corner ss_hot
 
-clockstop: setup  # clk and clkb held 50 us in each of four states, then restarted: tt and ss_cold
+clockstop: setup extracted  # clk and clkb held 50 us in each of four states, then restarted: tt and ss_cold
 	$(SIM) clockstop --corner tt,ss_cold --at state=0,1,2,3 -j 4 --out build/clockstop
 
 # Crossings that the sign-off corners leave out (benches/crossings.toml; not run by CI)
@@ -51,7 +51,7 @@ XBENCHES := chop dac ota_ol stb dc_gain lpf_ac trim
 crossings: setup layout wires
 	@set -e; for b in $(XBENCHES); do signoff sim benches/crossings.toml $$b --corner $(XCORNERS) -j 3 --out build/crossings/$$b; done
 
-blocks: setup     # block benches at typical: choppers, bias DAC, the OTA loaded by rfb, the filter
+blocks: setup extracted     # block benches at typical: choppers, bias DAC, the OTA loaded by rfb, the filter
 	$(SIM) chop --corner tt
 	$(SIM) dac --corner tt
 	$(SIM) ota_ol --corner tt
@@ -63,6 +63,15 @@ build/gds/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/gds/$*.log; exit 1; }
+
+# The drawn blocks as the chain simulates them (the extracted keys in signoff/*.toml): Magic's
+# capacitance-only extraction with parallel fingers merged. Generated here, never committed.
+extracted: $(LAYOUTS:%=build/extracted_merged/%.spice)
+build/extracted_merged/%.spice: build/gds/%.gds layout/extract.tcl
+	@mkdir -p build/extracted_merged
+	@rm -f $@
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/extracted_merged/$*.log 2>&1 || { tail -20 build/extracted_merged/$*.log; exit 1; }
+	@test -s $@ || { echo "layout/extract.tcl wrote no $@"; tail -20 build/extracted_merged/$*.log; exit 1; }
 
 # Small PNGs of the drawn blocks for the README (committed, with their generator)
 layout-plots: layout
@@ -87,9 +96,9 @@ build/sim/%.spice: cells/%.spice cells/wires/%.spice
 # Design-review runs on the real-number model at tt (doc/design_review.rst); not run by CI.
 # The model bench writes the parameter file, the noise bench vn_nv and noise_spectrum.txt.
 REVIEW := build/review
-model_tt: setup layout wires
+model_tt: setup layout wires extracted
 	$(SIM) model --corner tt --out $(REVIEW)/model
-noise_tt: setup layout wires
+noise_tt: setup layout wires extracted
 	$(SIM) noise --corner tt --out $(REVIEW)/noise
 
 multisine: model_tt   # random-phase odd multisine at code 16, chopped: G_BLA, odd and even distortion

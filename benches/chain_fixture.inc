@@ -1,10 +1,3 @@
-* Bench fixture around bridge_afe: the bridge, the clock, the reference and the trim word.
-* Included by the chain decks, which set the supplies vdd (the IP) and vbr (the bridge's
-* excitation, a separate source so that I(Vdd) is the IP's own current) and these params:
-*   drarm  step of the bottom-left arm, ohm      tstep  its start       tedge  its edge
-*   duty   clk's high time over its period        chop   1 chops, 0 holds phase A
-*   code   trim word N
-* Every logic level follows v(vdd), so that nothing drives an unpowered chip.
 .param rarm = 350
 .param fclk = 200k tclk = {1/fclk} tclkedge = 2n
 * The bridge's open-circuit step, from the bench's own vdd and arms (design review R5).

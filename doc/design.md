@@ -521,6 +521,87 @@ and cells. The notes below hold what a reader of a deck needs and the deck does 
   itune, itail1 to itail5 and iv, 1.1 V for ibias_ota): monotonicity, steps, compliance, vcm.
 - lpf_ac: H(0), fc and Q of lpf at one code.
 
+### Simulation cost
+
+CI's budget is 10,000 s summed over its simulation runs, and the chain transients are most of
+it. In a chain transient 72% of the time is device evaluation, and Magic writes one device a
+finger: signoff's own extraction of ota_fc holds 278 MOS devices against the schematic's 90, and
+chop_in 134 against 54. The chain benches therefore simulate the drawn blocks from
+build/extracted_merged/CELL.spice, which `make extracted` writes with layout/extract.tcl and
+which each [[cell]] names as its `extracted` netlist. The script flattens the GDS, extracts it
+with capacitance only, as signoff does, and has Magic merge parallel fingers of equal W, L and
+nets into one device of M copies (ext2spice merge conservative). Each copy is as wide as its
+finger, so the models see the widths that they see unmerged; the aggressive merge sums widths.
+Merged, ota_fc holds 55 MOS devices and chop_in 54. rfb's resistor units are in series and stay.
+The total capacitance is that of signoff's own extraction (3,329.6 fF in ota_fc, 1,264.8 in
+chop_in, 236.9 in rfb), and signoff's match of the netlist against the schematic passes.
+
+The script mends three things in Magic's merged netlist:
+
+| what | as Magic writes it | mended |
+|---|---|---|
+| diffusion area | one finger's area, or the group's whole area, which ngspice multiplies by M (input pair drain: 1,958 um^2 against 65) | each copy gets the group's sum over M, net by net |
+| diffusion perimeter | an even share changes what BSIM4 keeps, because it takes the gate width off each perimeter and stops at zero (pfet_01v8_lvt in ota_fc: 2,267 um kept against 2,504) | the sum of what BSIM4 keeps is shared, and the width added back once a copy |
+| mismatch | ngspice draws one sample for a device of M copies, with one finger's sigma | mult = M: the kit's models scale vth0's sigma by 1/sqrt(l w mult), the spread of M independent fingers |
+
+On 30 groups of eight w = 4, l = 4 NMOS fingers at tt (one ngspice deck, drain current at
+0.8 V gate and 0.9 V drain), the current's sigma was 0.24% with separate fingers, 0.22% with
+M = 8 and mult = 8, and 0.60% with M = 8 alone. Merging changes the order in which ngspice
+draws, so each mismatch sample is a new draw with the same statistics.
+
+Figures on the circuit of 522b1f5, Magic's per-finger netlist against the merged one
+(`signoff sim`, one bench at each corner; offset and ripple over their samples at tt):
+
+| figure | per finger | merged |
+|---|---|---|
+| stb.pm_dm_deg, pm_cm_deg at tt | 70.181, 68.487 | 70.181, 68.487 |
+| stb.pm_dm_deg, pm_cm_deg at ff_cold | 65.632, 63.805 | 65.632, 63.805 |
+| noise.vn_nv, vn_chain_nv at tt | 20.802, 22.011 | 20.802, 22.011 |
+| noise.vn_nv, vn_chain_nv at ss_hot | 25.069, 26.903 | 25.069, 26.903 |
+| ota_ol.dc_gain_db, closed_loop_gain at tt | 100.96, 24.698 | 100.96, 24.698 |
+| step.gain, settle_us at tt | 24.569, 41.958 | 24.577, 41.974 |
+| step.gain, settle_us at ss_hot | 24.530, 56.835 | 24.538, 56.785 |
+| step.gain, settle_us at ss_cold | 24.520, 52.822 | 24.521, 52.823 |
+| offset.vos_uv at tt, mean -+ 3 sigma of 12 (sigma) | -27.35 to 22.47 (8.30) | -29.32 to 30.87 (10.03) |
+| ripple.ripple_mvpp at tt, mean + 3 sigma of 8 (sigma) | 0.664 (0.165) | 0.722 (0.141) |
+
+The step gain moves by 0.008 at tt and ss_hot, which is the bench's integration error and not
+the circuit: the chopped DC gain over 20 to 45 us (the offset deck with the 5 mV step from the
+start, tt, no mismatch) read 24.5861 per finger and 24.5971 merged at ngspice's default reltol,
+and 24.6346 and 24.6345 at reltol = 1e-4. The offset and ripple statistics differ by their sampling
+error, as new draws do: the means by 0.9 (offset) and 1.7 (ripple) standard errors of their
+difference, the sigmas by ratios of 1.21 and 0.85, inside the 90% range of an F test on 11 and 7
+degrees of freedom.
+
+With the merged netlists, offset and ripple run on KLU without rshunt. On the circuit of
+54d0c47 every one of the twelve samples finds its operating point with KLU at each of the five
+corners (gmin or source stepping, and at ss_cold ngspice's transient operating point in 14 to
+24 s); ripple's eight samples are the first eight of these. Sample 7 on Magic's per-finger
+netlist (circuit of 522b1f5) still fails at ff_cold: its transient operating point stops on a
+singular matrix at the body network of xlpf.xgm.xmr, the master gm_cell's triode device, whose
+well sm hangs on two resistors of about 1 MOhm and otherwise only on reverse-biased junctions,
+which carry next to nothing at -40 C. Sparse pivots through it. On the merged netlist of
+522b1f5, KLU against Sparse with rshunt: offset at tt -29.39 to 30.94 uV against -29.32 to
+30.87, each sample within 0.09 uV; at ss_cold -31.69 to 31.79 uV (KLU). Ripple at ss_cold
+moves with its start: sample 7 read 0.270 mV with KLU and 0.316 mV with Sparse, because the two
+solvers' transient operating points differ, and the filter's tail over the window was -25.4 mV
+against -5.6 mV. On 54d0c47 with both changes, offset at tt reads -27.77 to 25.50 uV (12
+samples, 641 s of wall time) and ripple 0.928 mV (8 samples, 412 s).
+
+Time of one run, ngspice's own analysis time, one run at a time on the shared machine (the
+per-finger sample is that netlist's own draw):
+
+| run | per finger, Sparse + rshunt | merged, Sparse + rshunt | merged, KLU |
+|---|---|---|---|
+| offset, tt, sample 1 | 118.0 s | 54.1 s | 49.6 s |
+| offset, ss_cold, sample 7 | 144.4 s | 54.2 s | 45.1 s |
+| ripple, tt, sample 1 | 118.6 s | 84.1 s | 44.8 s |
+| ripple, ss_cold, sample 7 | 143.1 s | 84.2 s | 66.9 s |
+
+The other benches under `signoff sim`, per finger against merged, two runs side by side: step
+375 / 185 s at tt, 357 / 173 at ss_hot, 402 / 177 at ss_cold; noise 75 / 48 s at tt; stb 13 / 7
+s; ota_ol 27 / 6 s.
+
 ## Trim procedure (trim/)
 
 - One measurement (measure.py) is r(N) = A(10 kHz)/A(DC) of lpf at one code, from one transient

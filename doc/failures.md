@@ -127,3 +127,14 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 |---|---|---|
 | Cutoff error after the 27 C trim 6.31 to 9.49% (trim at five corners, worst ff_hot), half a point under the 10% limit | Vref = iv R_v with iv from the PTAT reference, so fc followed R_v's body coefficient: -4.41% at 105 C and +2.88% at -40 C (scratch split at the trimmed code); at ff the code step at code 4 added -3.61% | iv as a weak-inversion 1:4 pair's Vgs difference over a copy of one R_v half (bias_dac): 1.19 to 2.70% (trim at five corners) |
 | The iv generator's loop kept -3 to 17 deg (standalone deck of the generator at tt, ss and ff, -40 and 105 C) | one gain node (the dense side's drain) with no capacitor of its own, crossing at 5 to 10 MHz beside the loop's next poles | 3.4 pF PMOS-lvt gate capacitor from that node to vdd: 74.6 to 76.4 deg at 126 to 138 kHz (0.8 pF of MIM gave 53.6 to 58.7 deg) |
+
+## Third phase: simulation cost (R21)
+
+| what failed | cause | fix |
+|---|---|---|
+| Magic's hierarchical extraction of ota_fc held 2,752 fF of wiring against 3,330 in signoff's flat one, and rfb's netlist came out with no ports | the kit's device cells were extracted one by one, and Magic reads rfb's GDS labels as plain labels, not ports | layout/extract.tcl flattens the cell and makes every label a port before extracting: the same capacitance as signoff's to the attofarad |
+| Magic's merged netlist put 1,958 um^2 of drain on the input pair a side against 65 (ota_fc) | the merged device keeps one finger's area, or the group's whole area, and ngspice multiplies it by M | each copy gets its group's sum over M, net by net |
+| shared evenly, the perimeters that BSIM4 keeps in ota_fc's pfet_01v8_lvt fell from 2,504 to 2,267 um | BSIM4 takes the gate width off each device's perimeter and stops at zero, and Magic puts a shared strip's whole perimeter on one finger | the sum of what BSIM4 keeps is shared, with the width added back once a copy |
+| M copies alone gave the current of eight w = 4, l = 4 NMOS 0.60% sigma against 0.24% for eight separate fingers (30 groups at tt, one deck) | ngspice draws one mismatch sample for a device of M copies, with one finger's sigma | mult = M, which the kit's models take into vth0's sigma: 0.22% |
+| step.gain 24.577 merged against 24.569 per finger at tt, 24.538 against 24.530 at ss_hot (24.521 against 24.520 at ss_cold) | the bench's integration error at ngspice's default reltol, which differs with the netlist: the chopped DC gain read 24.5971 against 24.5861 at reltol = 1e-3 and 24.6345 against 24.6346 at 1e-4 (offset deck with a 5 mV step from the start, tt, no mismatch) | none: the merged netlist is kept; the gain row's figure carries about 0.2% of integration error against its +-3% limit |
+| ripple sample 7 at ss_cold read 0.270 mV with KLU against 0.316 mV with Sparse and rshunt (merged netlist) | both start from ngspice's transient operating point, which differs between the solvers; the filter's tail over the window was -25.4 mV against -5.6 mV | recorded; far from the 5 mV limit. A settled start at ss_cold (a longer record or a DC operating point) would remove it |
