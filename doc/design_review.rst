@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice before design work: the first review gave findings R1 to R8, a
 second reading of the first cut gave S1 to S4, and the second-phase plan (the chain's whole
-noise, the drawn core, CI time) gave R9 to R18. S5 and S6 are two measurement errors found in
+noise, the drawn core, CI time) gave R9 to R18, and the third-phase plan (margins, CI on two cores,
+the filter drawn) R19 to R28. S5 and S6 are two measurement errors found in
 the runs on the drawn core. Each finding below has its failing case, its
 severity, the fix or the reason for none, and the test or run that covers it, with its state.
 
@@ -141,6 +142,86 @@ Findings
      - 66 units and two dummies in one row, Rin's units spread through Rf's
      - layout/rfb.tcl; LVS in signoff/rfb.toml
      - met: LVS matched, 68 units in one row, Rin at s = 4, 12, 20, 28 of each side
+   * - R19
+     - the trimmed cutoff had 0.5 points of margin: 9.49% at ff against 10%, most of it R_v's
+       temperature coefficient (-4.41% of fc at 105 C, +2.88% at -40 C) and the code step at
+       ff's trimmed code (-3.61%)
+     - serious
+     - iv from a PTAT voltage (the Vgs difference of a 1:4 NMOS pair in weak inversion) across a
+       copy of one R_v half, so Vref follows T as I(N) does and G loses R_v's coefficient; the
+       split of the error into its terms is in doc/design.md (tune_amp, Cutoff error terms)
+     - trim at five corners and at the six crossings; stb_lpf, lpf_h0, lpf_noise and step at tt
+       before and after
+     - met: cutoff 1.19 to 2.70% over the five corners, 0.28 to 3.61% at the crossings
+       (``signoff sim``, 2026-12-24); H(0) error 0.276% at ss_hot (was 0.250), filter noise
+       7.72 nV/rtHz at ss_hot (was 9.76); CI figure in the README
+   * - R20
+     - tune_amp's Vref level loop had no stability shown
+     - serious
+     - stb_lpf drives the level OTA's reference pin and reads T = H/(1 - H) (the loop closes
+       inside the cell; a probe at the iv pin reads no loop); the loop was found at 7.6 to
+       23.6 deg and resized (tail I(N)/2, pair L = 4, 24-unit PMOS source, 4 pF Miller MIM); the
+       project's row pm_level (>= 60 deg)
+     - stb_lpf at five corners, and at codes 0 and 31 at ss_cold and ff_cold; checked against a
+       Middlebrook break at XA1's gate in a scratch copy (within 0.13 deg)
+     - met: pm_level 76.5 to 79.4 deg over the five corners at N = 16, 69.1 worst (ss_hot,
+       N = 31); pm_lpf 62.8 worst (ff_hot); CI figure in the README
+   * - R21
+     - CI's summed simulation time (about 21,700 s in the CI run of 522b1f5) does not fit a
+       2-core machine in 120 minutes
+     - serious
+     - the drawn blocks simulated from Magic's extraction with parallel fingers merged
+       (layout/extract.tcl through signoff's extracted keys: ota_fc 55 MOS instead of 278,
+       chop_in 54 instead of 134), KLU in the offset and ripple decks, the chain-gain fault
+       replaced by one aimed at the noise row
+     - every figure on the per-finger and the merged netlist side by side (doc/design.md,
+       Simulation cost); CI's summed time in the README
+     - see the README's CI-time table
+   * - R22
+     - the filter, the largest block, is a schematic, and its matching sets H(0), Q and the corner
+     - serious
+     - lpf drawn whole by layout/lpf.tcl
+     - signoff/lpf.toml with the locked cutoff row
+     - open: the next issue (signoff/pending, lpf)
+   * - R23
+     - faults in lpf's schematic stop reaching the chain once lpf is drawn
+     - moderate
+     - the chain-gain fault moved to bias_dac, which stays a schematic: bias_dac_ota_units
+     - the planted-fault table below
+     - met: caught by the noise row (34.84 nV/rtHz at ss_hot); the model's settling loss moves
+       with it
+   * - R24
+     - LVS of a drawn lpf would fail on gm_cell's and tune_amp's ideal wire-load capacitors
+     - serious
+     - move their estimates to cells/wires/ with lpf's when lpf is drawn
+     - lpf's LVS
+     - open with R22
+   * - R25
+     - a switched-capacitor R_v is an open circuit in every linear analysis
+     - serious
+     - not used; R19 is met with a PTAT iv instead
+     - trim, stb_lpf, noise run on the continuous-time R_v
+     - closed
+   * - R26
+     - poly heads cannot cancel the body's coefficient in the models signoff loads
+     - serious
+     - not used; iv's copy of R_v has R_v's own length and width, so heads and body cancel alike
+     - trim at five corners
+     - closed
+   * - R27
+     - 10,000 s is out of reach once the filter is drawn unless the extraction is reduced
+     - serious
+     - the merged extraction of R21, which a drawn lpf takes too
+     - CI's summed time in the README
+     - met for the three drawn blocks; open for the drawn filter with R22
+   * - R28
+     - a wrong count on iv or on a G1/G3 tail is trimmed out or reaches only the step bench
+     - moderate
+     - ibias_ota's count (5 units instead of 50), held by the noise row; stb and ota_ol bias the
+       OTA from an ideal sink, so the rows ota_gain and pm_dm that the review suggested cannot
+       see it
+     - noise at tt and ss_hot, model at tt, on a copy with the patch
+     - met: see the planted-fault table
    * - S1
      - one folded-cascode stage driving Rf + Rin cannot give 86 dB
      - serious
