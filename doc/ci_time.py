@@ -4,26 +4,25 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    files = [p for p in folder.rglob("*") if p.is_file()]
-    deck = [p for p in files if p.suffix == ".sp" or p.name == "run.log.cmd"]
-    if not deck:
-        return None
-    start = min(p.stat().st_mtime for p in deck)
+    files = [p for p in folder.iterdir() if p.is_file()]
+    start = min(p.stat().st_mtime for p in files if p.suffix in (".sp", ".cmd"))
     end = max(p.stat().st_mtime for p in files)
     return end - start
 
 
 def main(roots):
     # RUN FOLDERS
-    # A run folder holds run.log; faults and configurations keep their own trees.
+    # A simulation run's folder holds its deck's log (run.log) or its command's (command.log), and
+    # the command's files; a fault's own run.log sits above its runs and is not one.
     totals = defaultdict(lambda: [0, 0.0])
     for root in map(Path, roots):
         if not root.is_dir():
             raise SystemExit(f"ci_time: no folder {root}")
-        for log in root.rglob("run.log"):
-            seconds = run_seconds(log.parent)
-            if seconds is None:
+        logs = [*root.rglob("run.log"), *root.rglob("command.log")]
+        for log in logs:
+            if (log.parent / "run").is_dir():
                 continue
+            seconds = run_seconds(log.parent)
             rel = log.parent.relative_to(root).parts
             group = "/".join(rel[:2]) if rel[0] != "spec" else rel[1]
             key = f"{root.name}: {group}"

@@ -176,7 +176,8 @@ Findings
        replaced by one aimed at the noise row
      - every figure on the per-finger and the merged netlist side by side (doc/design.md,
        Simulation cost); CI's summed time in the README
-     - see the README's CI-time table
+     - open: 13,494 s summed and 38.5 minutes of wall time (CI run of 261f93a, 8 cores) against
+       10,000 s and 30 minutes; on signoff/pending
    * - R22
      - the filter, the largest block, is a schematic, and its matching sets H(0), Q and the corner
      - serious
@@ -213,7 +214,7 @@ Findings
      - serious
      - the merged extraction of R21, which a drawn lpf takes too
      - CI's summed time in the README
-     - met for the three drawn blocks; open for the drawn filter with R22
+     - open: the three drawn blocks are merged, and the sum is still over (R21)
    * - R28
      - a wrong count on iv or on a G1/G3 tail is trimmed out or reaches only the step bench
      - moderate

@@ -23,36 +23,37 @@ offset trim: chopping keeps the residual input offset under 50 uV.
 
 ## Results
 
-The figures below are read from the run of `bash .ci/run` on a clean clone of commit a0ba027
-(2026-12-24, 00:28 to 01:22, with an empty HOME, the clone beside the project so that signoff's
-lock check ran). It ended SIGNOFF PASS on all four configurations: bridge_afe (lock, 23 of 23
-rows, the three planted faults caught) and chop_in, ota_fc and rfb (lock, DRC, LVS, extraction,
-their row; rfb's run caught the layout fault). signoff/pending still holds what the
-specification asks beyond the rows (afe_ctrl in the chain benches), the design-review finding R2
-and the CI time. Offset and ripple are signoff's statistic over the samples (mean +- 3 sigma,
-mean + 3 sigma). Chain rows run on the extracted chop_in, ota_fc and rfb with the other blocks as
-schematics ("layout"); lpf-only rows are schematic; the model's rows run the real-number model
-against the chain at the same corner.
+The figures below are read from the run of `bash .ci/run` with CI=true on a clean clone of
+commit 261f93a (2026-12-24, 08:32 to 09:11, with an empty HOME, the clone beside the project so
+that signoff's lock check ran). It ended SIGNOFF PASS on all four configurations: bridge_afe
+(lock, 24 of 24 rows, the three planted faults caught) and chop_in, ota_fc and rfb (lock, DRC,
+LVS, extraction, their row; rfb's run caught the layout fault). signoff/pending still holds
+afe_ctrl in the chain benches, the drawn filter, the design-review finding R2 and the CI time.
+Offset and ripple are signoff's statistic over the samples (mean +- 3 sigma, mean + 3 sigma).
+Chain rows run on the extracted chop_in, ota_fc and rfb, with parallel fingers merged
+(layout/extract.tcl), and the other blocks as schematics ("layout"); lpf-only rows are
+schematic; the model's rows run the real-number model against the chain at the same corner.
 
 | row | limit | worst | where | range over corners | source | status |
 |---|---|---|---|---|---|---|
-| gain from the bridge (V/V) | 23.765 to 25.235 | 24.520 | ss_cold | 24.520 to 24.569 | layout | met |
+| gain from the bridge (V/V) | 23.765 to 25.235 | 24.523 | ff_hot | 24.523 to 24.578 | layout | met |
 | input noise at 1 kHz, chopped estimate (nV/rtHz) | <= 30 | 25.07 | ss_hot | 17.22 to 25.07 | layout | met (tt 20.80, stretch 22 met) |
-| own: the chain's input noise, amplifier and filter (nV/rtHz) | <= 30 | 26.90 | ss_hot | 17.97 to 26.90 | layout | met |
-| own: filter noise referred to the bridge (nV/rtHz) | <= 10 | 9.76 | ss_hot | 7.20 (tt) | schematic | met |
-| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | -27.87 | ss_hot | -27.87 to 23.55 | layout | met |
-| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 1.24 | ff_cold | 0.37 to 1.24 | layout | met |
+| own: the chain's input noise, amplifier and filter (nV/rtHz) | <= 30 | 26.23 | ss_hot | 18.26 to 26.23 | layout | met |
+| own: filter noise referred to the bridge (nV/rtHz) | <= 10 | 7.72 | ss_hot | 6.90 (tt) | schematic | met |
+| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | -28.02 | ss_hot | -28.02 to 26.08 | layout | met |
+| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 1.21 | ff_cold | 0.63 to 1.21 | layout | met |
 | OTA differential loop phase margin (deg) | >= 60 | 65.6 | ff_cold | 65.6 to 75.1 | layout | met |
 | OTA common-mode loop phase margin (deg) | >= 60 | 63.8 | ff_cold | 63.8 to 71.7 | layout | met |
-| supply current at tt, bridge excluded (uA) | <= 800 | 486.6 | tt | 363.6 to 640.3 over corners | layout | met |
-| step settles within 5% of 24.5 x step, every corner (us) | <= 200 | 56.8 | ss_hot | 30.2 to 56.8 | layout | met (tt 42.0) |
-| filter loops' worst phase margin (deg) | >= 60 | 61.8 | ff_hot | 61.8 to 66.5 | schematic | met |
+| supply current at tt, bridge excluded (uA) | <= 800 | 487.4 | tt | 363.8 to 639.0 over corners | layout | met |
+| step settles within 5% of 24.5 x step, every corner (us) | <= 200 | 48.4 | ss_cold | 34.8 to 48.4 | layout | met (tt 40.5) |
+| filter loops' worst phase margin (deg) | >= 60 | 62.8 | ff_hot | 62.8 to 69.4 | schematic | met |
+| own: tune_amp's Vref level loop phase margin (deg) | >= 60 | 76.5 | ss_hot | 76.5 to 79.4 | schematic | met |
 | common-mode error after power-up from zero (mV) | <= 50 | 1.91 | ff_hot | 0.87 to 1.91 | layout | met |
-| own: tuning-loop error after power-up (mV) | <= 10 | 1.73 | ss_cold | 0.63 to 1.73 | layout | met |
+| own: tuning-loop error after power-up (mV) | <= 10 | 1.58 | ss_cold | 0.79 to 1.58 | layout | met |
 | own: OTA DC gain loaded by rfb (dB) | >= 86 | 89.5 | ss_hot | 89.5 to 103.3 | layout | met |
-| cutoff error after the trim (%), trim measurements | <= 10, <= 6 | 9.49, 5 | ff_hot | 6.31 to 9.49 | schematic | met |
-| model against the chain on DC gain (%) | <= 1.5 | 0.35 | ss_cold | 0.03 to 0.35 | model | met |
-| THD, 2.5 kHz, 16 mV pp, on the model (dBc) | <= -50 (stretch) | -51.0 | ss_hot | -70.4 to -51.0 (tt -66.4) | model | met |
+| cutoff error after the trim (%), trim measurements | <= 10, <= 6 | 2.70, 5 | ss_hot, ss_cold | 1.19 to 2.70 | schematic | met |
+| model against the chain on DC gain (%) | <= 1.5 | 0.016 | ff_hot | 0.006 to 0.016 | model | met |
+| THD, 2.5 kHz, 16 mV pp, on the model (dBc) | <= -50 (stretch) | -59.7 | ss_cold | -69.4 (tt) to -59.7 | model | met |
 | afe_ctrl bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | three seeds, 4000 loads each, around the model | logic | met |
 | afe_ctrl flow: violations; setup / hold slack, 5% derate (ns) | 0; >= 0 | 0; 2497.5 / 0.16 | slow / fast Liberty | | flow | met |
 
@@ -67,7 +68,7 @@ device generators, and every chain row above runs on their extracted netlists (c
 only); the other blocks are schematics. Each has a configuration of its own with one locked row
 on that block, DRC in KLayout's deck and Magic's full rules, and LVS with Netgen.
 
-| block | matching | area (um^2, CELL.area_um2 in the CI run of a0ba027) | own row | figure (the same run) |
+| block | matching | area (um^2, CELL.area_um2 in the CI run of 261f93a) | own row | figure (the same run) |
 |---|---|---|---|---|
 | chop_in | four transmission gates wired as mirror images about the centre line, phase logic beside them | 7,161 | noise.vn_nv <= 30 nV/rtHz | 17.23 to 25.07 |
 | ota_fc | input pair six instances a side, ABABAB over BABABA with dummies; CMFB pair interleaved; unit sinks and resistors as arrays | 60,846 | stb.pm_dm_deg >= 60 | 72.6 to 81.5 (65.6 to 75.1 with rfb drawn too, in the chain's configuration) |
@@ -82,32 +83,59 @@ doc/plots/plot_layout.py (`make layout-plots`):
 ![ota_fc](doc/plots/layout_ota_fc.png)
 
 The step response at tt (doc/plots/step_tt.png, drawn by doc/plots/plot_datasheet.py from the
-step record of the CI run of a0ba027; the datasheet's other plots come from the same script):
+step record of the CI run of 261f93a; the datasheet's other plots come from the same script):
 
 ![step at tt](doc/plots/step_tt.png)
 
 ## CI time
 
-The CI run of a0ba027 took 54 minutes (00:28:16 to 01:22:28) on the 8-core machine, with other
-work of this project running beside it at low priority for most of it (design-review runs of
-the model under nice). bridge_afe's `signoff run`: its rows 2,012 s, its three planted faults
-1,077 s (the chain-gain fault reruns the step bench at five corners); the three block
-configurations about 2 minutes. Each bench's time from its deck to its last file, summed over
-its corners and samples (one ngspice thread a run; a run's time includes any wait for a free
-core): offset 5,493 s (60 runs), ripple 4,231 s (40 runs), step 1,971 s, powerup 1,010 s,
-model 1,002 s, noise 399 s, trim 338 s, ota_ol 118 s, flow 73 s, stb_lpf 70 s, logic 41 s,
-stb 27 s, lpf_noise 5 s: 14,800 s in all. The 30-minute aim is missed and stands on
-signoff/pending: the 100 mismatch runs of the chopped chain are two thirds of the rows' time.
-(The CI run of c903c08, on a machine loaded near 10, took 52 minutes without the model, logic,
-flow and faults.)
+The CI run of 261f93a took 38.5 minutes (08:32:16 to 09:10:49) on the 8-core machine with
+nothing else running: the venv, pytest, the layouts and their extraction about 1 minute,
+bridge_afe's `signoff run` 35 minutes (rows 1,732 s, planted faults 380 s) and the three block
+configurations 2.5 minutes. The table sums each simulation run's time from its deck (or its
+command) to its last file, over its corners and samples, as doc/ci_time.py reads them from the
+run folders (one ngspice thread a run, up to eight at once, so a run's time includes any wait
+for a free core):
+
+| configuration: bench | runs | seconds |
+|---|---|---|
+| bridge_afe: offset | 60 | 3,878 |
+| bridge_afe: ripple | 40 | 3,432 |
+| bridge_afe: step | 5 | 1,336 |
+| bridge_afe: model | 5 | 1,334 |
+| bridge_afe: powerup | 5 | 1,110 |
+| bridge_afe: fault bias_dac_ota_units (noise) | 5 | 580 |
+| bridge_afe: trim | 5 | 554 |
+| chop_in: noise | 5 | 365 |
+| bridge_afe: noise | 5 | 333 |
+| bridge_afe: flow | 1 | 108 |
+| bridge_afe: stb_lpf | 5 | 104 |
+| bridge_afe: fault tune_amp_no_cc (stb_lpf) | 5 | 98 |
+| rfb: dc_gain | 5 | 77 |
+| bridge_afe: logic | 1 | 73 |
+| bridge_afe: fault logic_one_flop_sync (logic) | 1 | 57 |
+| bridge_afe: ota_ol | 5 | 26 |
+| bridge_afe: stb | 5 | 14 |
+| ota_fc: stb | 5 | 10 |
+| bridge_afe: lpf_noise | 2 | 6 |
+| all | 170 | 13,494 |
+
+The CI run of 522b1f5 summed about 21,700 s. The merged extraction halved the chain's
+transients, KLU took a further 10 to 45% off the offset and ripple runs, and the chain-gain
+fault's five step runs (about 2,100 s) became five noise runs (580 s). The aims of 10,000 s
+summed and 30 minutes of wall time are still missed and stand on signoff/pending: the 100
+mismatch runs of the chopped chain are 54% of the sum, and a run of them takes about 1.3 to 1.5
+times as long with eight at once as alone (doc/design.md, Simulation cost).
 
 ## The two commands
 
 - `make sim` runs the main job: the whole chain at typical (tt, 1.8 V, 27 C) amplifies a bridge
-  step, and prints its gain, settling time and the bridge's step.
+  step, and prints its gain, settling time and the bridge's step. It builds the venv, the
+  layouts, their extraction and the wire-load copies first: on a fresh clone with an empty HOME
+  it printed gain 24.578 and settle_us 40.456 in 4.4 minutes (2026-12-24, commit 75dc166).
 - `make test` passes the tests: it sets up a Python venv (numpy, scipy, pytest), runs the
   known-answer tests with pytest, draws the three drawn blocks (`make layout`, Magic scripts into
-  build/gds), then runs `signoff run` on each configuration in signoff/. This is what CI
+  build/gds) and extracts them with parallel fingers merged (`make extracted`), then runs `signoff run` on each configuration in signoff/. This is what CI
   (`.ci/run`) runs; CI then prints signoff/pending.
 
 Both set up what they need themselves. The machine needs ngspice, Magic (with the kit's
@@ -153,7 +181,7 @@ chop_en:
 | folder | what |
 |---|---|
 | cells/ | one subcircuit a file: leaves chop_in, ota_fc, rfb, chop_out, gm_cell, tune_amp, bias_dac; parents lpf and bridge_afe; cells/wires/ holds the estimated wire loads of the drawn blocks, for their schematics run in other blocks' configurations |
-| layout/ | one Magic script a drawn block (chop_in, ota_fc, rfb) on the kit's device generators |
+| layout/ | one Magic script a drawn block (chop_in, ota_fc, rfb) on the kit's device generators, and extract.tcl, which extracts a drawn block with parallel fingers merged for the chain's benches |
 | benches/ | ngspice decks of the sign-off benches and of the design-review runs; fixtures shared by them |
 | rtl/ | afe_ctrl.sv, the control logic |
 | tb/ | afe_ctrl's self-checking bench around the real-number model and its reset test in Icarus, and run_logic.py (the logic bench) |

@@ -43,28 +43,29 @@ slow corners at 1.62 V with resistors and capacitors high, fast at 1.98 V with t
 
 ## Results
 
-All figures: the CI run of commit a0ba027 (`bash .ci/run` on a clean clone, 2026-12-24, SIGNOFF
-PASS on all four configurations), worst over the five corners; "layout" means the chain ran on
-the extracted chop_in, ota_fc and rfb with the other blocks as schematics; "model" the
-real-number model against the chain at the same corner; "logic" and "flow" afe_ctrl's own
-benches.
+All figures: the CI run of commit 261f93a (`bash .ci/run` with CI=true on a clean clone,
+2026-12-24, SIGNOFF PASS on all four configurations), worst over the five corners; "layout"
+means the chain ran on the extracted chop_in, ota_fc and rfb with the other blocks as
+schematics; "model" the real-number model against the chain at the same corner; "logic" and
+"flow" afe_ctrl's own benches.
 
 | figure | limit | result | source |
 |---|---|---|---|
-| gain from the bridge (V/V) | 24.5 +- 3% | 24.520 to 24.569 | layout |
+| gain from the bridge (V/V) | 24.5 +- 3% | 24.523 to 24.578 | layout |
 | input noise at 1 kHz, chopped estimate (nV/rtHz) | <= 30 (stretch 22 at tt) | 25.07 worst (ss_hot), 20.80 at tt | layout |
-| the chain's input noise, amplifier and filter (nV/rtHz) | <= 30 | 26.90 worst (ss_hot) | layout |
-| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | -27.87 to 23.55 | layout |
-| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 1.24 worst (ff_cold) | layout |
+| the chain's input noise, amplifier and filter (nV/rtHz) | <= 30 | 26.23 worst (ss_hot) | layout |
+| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | -28.02 to 26.08 | layout |
+| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 1.21 worst (ff_cold) | layout |
 | OTA phase margin, differential / common mode (deg) | >= 60 | 65.6 / 63.8 worst (ff_cold) | layout |
-| supply current at tt, bridge excluded (uA) | <= 800 | 486.6 (363.6 to 640.3 over corners) | layout |
-| step settling to 5% (us) | <= 200 | 30.2 to 56.8 (tt 42.0) | layout |
-| cutoff after the trim at 27 C, over -40 and 105 C (%) | <= 10 | 9.49 worst (ff_hot) | schematic |
+| supply current at tt, bridge excluded (uA) | <= 800 | 487.4 (363.8 to 639.0 over corners) | layout |
+| step settling to 5% (us) | <= 200 | 34.8 to 48.4 (tt 40.5) | layout |
+| cutoff after the trim at 27 C, over -40 and 105 C (%) | <= 10 | 2.70 worst (ss), 1.19 at ff, 2.16 at tt | schematic |
 | trim measurements | <= 6 | 5 | schematic |
-| filter loops' phase margin (deg) | >= 60 | 61.8 worst (ff_hot) | schematic |
+| filter loops' phase margin (deg) | >= 60 | 62.8 worst (ff_hot) | schematic |
+| Vref level loop phase margin (deg) | >= 60 | 76.5 worst (ss_hot) | schematic |
 | common-mode error after power-up (mV) | <= 50 | 1.91 worst | layout |
-| model against transistors on DC gain (%) | <= 1.5 | 0.03 (tt) to 0.35 (ss_cold) | model |
-| THD, 2.5 kHz, 16 mV pp at the input (dBc) | <= -50 (stretch) | -51.0 worst (ss_hot), -66.4 at tt | model |
+| model against transistors on DC gain (%) | <= 1.5 | 0.006 (tt) to 0.016 (ff_hot) | model |
+| THD, 2.5 kHz, 16 mV pp at the input (dBc) | <= -50 (stretch) | -59.7 worst (ss_cold), -69.4 at tt | model |
 | afe_ctrl bench failures, reset unknowns | 0, 0 | 0, 0 (three seeds, 4000 loads each) | logic |
 | afe_ctrl flow: violations, setup / hold slack (ns) | 0, >= 0 | 0, 2497.5 / 0.16 | flow |
 
@@ -81,7 +82,7 @@ runs the procedure on the transistor netlist; trim/measure.py and trim/search.py
 measurement and the search, with known-answer tests in tests/.
 
 Code to corner at tt, 27 C (lpf with bias_dac, schematic; the -3 dB point of each code's .ac
-magnitude in the model bench's run at tt in the CI run of a0ba027; the table is
+magnitude in the model bench's run at tt in the CI run of 261f93a; the table is
 doc/plots/code_table_tt.md, generated with the plot):
 
 ![code to corner](plots/code_corner_tt.png)
@@ -90,7 +91,7 @@ doc/plots/code_table_tt.md, generated with the plot):
 
 | block | area (um^2) | source |
 |---|---|---|
-| chop_in | 7,161 | drawn, CELL.area_um2 in the CI run of a0ba027 |
+| chop_in | 7,161 | drawn, CELL.area_um2 in the CI run of 261f93a |
 | ota_fc | 60,846 | drawn, same run |
 | rfb | 9,022 | drawn, same run |
 | afe_ctrl | 4,900 (70 x 70 um die) | the stock OpenROAD flow's floorplan |
@@ -102,7 +103,7 @@ capacitors the core is above 0.22 mm^2 before wiring and the undrawn transistors
 ## Plots
 
 Drawn by doc/plots/plot_datasheet.py (`make datasheet-plots`) from the records that the step,
-noise and model benches left at tt in the CI run of a0ba027.
+noise and model benches left at tt in the CI run of 261f93a.
 
 ![step at tt](plots/step_tt.png)
 
