@@ -359,6 +359,28 @@ is 16% higher there and the filter's noise lower. A power-up of lpf with bias_da
 supply (scratch, code 16, tt at 27 C, ss and ff at -40 C, ss at 105 C) brought Vref within 1%
 by 35 to 49 us and the tuning error under 5 mV by 54 to 64 us.
 
+### Figures moved by the third phase
+
+The PTAT iv generator, the resized level loop and the merged extraction went into CI together.
+Rows whose worst figure moved beyond its run-to-run spread, between the CI run of a0ba027 and
+the CI run of 261f93a:
+
+| figure | a0ba027 | 261f93a |
+|---|---|---|
+| trim.fc_err_pct, worst | 9.49 (ff_hot) | 2.70 (ss_hot, ss_cold) |
+| stb_lpf.pm_min_deg, worst | 61.8 (ff_hot) | 62.8 (ff_hot) |
+| lpf_noise.vn_lpf_bridge_nv at ss_hot | 9.76 | 7.72 |
+| step.settle_us, worst | 56.8 (ss_hot) | 48.4 (ss_cold) |
+| model.gain_err_pct, worst | 0.348 (ss_cold) | 0.016 (ff_hot) |
+| model.thd_dbc, worst | -51.0 (ss_hot) | -59.7 (ss_cold) |
+
+At ss, fc at code 16 rose from about 8.7 to 9.9 kHz with the new Vref, so the filter settles
+sooner, which shortens the step's settling there. The model's reference is the chopped chain's
+mean over 40 to 60 us, which read about 0.4% above the settled gain at the cold corners when the
+filter was slower; we have not run the model bench with the old filter and the new extraction
+apart, so the share of each change in that move is not known. The THD figure was not analysed
+further.
+
 ## afe_ctrl (rtl/afe_ctrl.sv, flow/)
 
 - Holds trim[4:0] and chop_en; asynchronous reset to N = 16 (mid-range, the code whose corner is
