@@ -139,3 +139,12 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 | step.gain 24.577 merged against 24.569 per finger at tt, 24.538 against 24.530 at ss_hot (24.521 against 24.520 at ss_cold) | the bench's integration error at ngspice's default reltol, which differs with the netlist: the chopped DC gain read 24.5971 against 24.5861 at reltol = 1e-3 and 24.6345 against 24.6346 at 1e-4 (offset deck with a 5 mV step from the start, tt, no mismatch) | none: the merged netlist is kept; the gain row's figure carries about 0.2% of integration error against its +-3% limit |
 | ripple sample 7 at ss_cold read 0.270 mV with KLU against 0.316 mV with Sparse and rshunt (merged netlist) | both start from ngspice's transient operating point, which differs between the solvers; the filter's tail over the window was -25.4 mV against -5.6 mV | recorded; far from the 5 mV limit. A settled start at ss_cold (a longer record or a DC operating point) would remove it |
 | CI's summed simulation time 13,494 s against 10,000, and 38.5 minutes of wall time against 30 (CI run of 261f93a, 8 cores; the CI run of 522b1f5 summed about 21,700 s) | the 100 mismatch runs of the chopped chain are 7,310 s of it, and with eight runs at once each takes 1.3 to 1.5 times its time alone (offset 65 s a run in CI against 45 to 54 s alone); a quarter of the chain's time points are rejected at the clock edges | open: fewer rejected points at the chopper edges (not tried), and a DC path for gm_cell's well network so that no sample needs Sparse; on signoff/pending |
+
+## Third phase: the planted faults
+
+| what failed | cause | fix |
+|---|---|---|
+| A first trial of the replacement fault, bias_dac's ibias_ota mirror at 100 units instead of 50, left stb unchanged at all five corners (pm_dm 65.632 deg at ff_cold, as without it) | stb and ota_ol bias the OTA from an ideal PTAT sink, so no slip in bias_dac reaches them; twice the bias would in any case raise the margin's enemy, the bandwidth, only by about 40% | the fault is 5 units instead of 50, aimed at the noise row, whose chain takes ibias_ota from bias_dac: 30.006 nV/rtHz at tt and 34.84 at ss_hot (signoff sim on a copy of 522b1f5) |
+| The planted tuning-loop fault's note read 48.1 deg, and its patch applied only with an offset, after the level loop was resized | the patch's context and the loop's margins moved with tune_amp | the patch remade on the new cell; without XCC, pm_tune is 53.754 deg at ss_cold (stb_lpf at five corners on a copy with the patch) |
+| The trim's transient search reads fc 1.0 to 1.5% above the .ac check at the codes it picks, so it keeps the lower code (code 4 at ff: -3.61% by .ac, where code 5 gives +1.01%) | not found yet: the 10 kHz tone's fitted amplitude against A(DC) from the two DC levels reads high | open: the cutoff row holds with 7 points of margin, but the trim measurement and the .ac check should agree |
+
