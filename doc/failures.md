@@ -144,7 +144,7 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 
 | what failed | cause | fix |
 |---|---|---|
-| A first trial of the replacement fault, bias_dac's ibias_ota mirror at 100 units instead of 50, left stb unchanged at all five corners (pm_dm 65.632 deg at ff_cold, as without it) | stb and ota_ol bias the OTA from an ideal PTAT sink, so no slip in bias_dac reaches them; twice the bias would in any case raise the margin's enemy, the bandwidth, only by about 40% | the fault is 5 units instead of 50, aimed at the noise row, whose chain takes ibias_ota from bias_dac: 30.006 nV/rtHz at tt and 34.84 at ss_hot (signoff sim on a copy of 522b1f5) |
+| A first trial of the replacement fault, bias_dac's ibias_ota mirror at 100 units instead of 50, left stb unchanged at all five corners (pm_dm 65.632 deg at ff_cold, as without it) | stb and ota_ol bias the OTA from an ideal PTAT sink, so no slip in bias_dac reaches them | the fault is 5 units instead of 50, aimed at the noise row, whose chain takes ibias_ota from bias_dac: 30.006 nV/rtHz at tt and 34.84 at ss_hot (signoff sim on a copy of 522b1f5) |
 | The planted tuning-loop fault's note read 48.1 deg, and its patch applied only with an offset, after the level loop was resized | the patch's context and the loop's margins moved with tune_amp | the patch remade on the new cell; without XCC, pm_tune is 53.754 deg at ss_cold (stb_lpf at five corners on a copy with the patch) |
 | The trim's transient search reads fc 1.0 to 1.5% above the .ac check at the codes it picks, so it keeps the lower code (code 4 at ff: -3.61% by .ac, where code 5 gives +1.01%) | not found yet: the 10 kHz tone's fitted amplitude against A(DC) from the two DC levels reads high | open: the cutoff row holds with 7 points of margin, but the trim measurement and the .ac check should agree |
 
