@@ -176,8 +176,8 @@ Findings
        replaced by one aimed at the noise row
      - every figure on the per-finger and the merged netlist side by side (doc/design.md,
        Simulation cost); CI's summed time in the README
-     - open: 13,494 s summed and 38.5 minutes of wall time (CI run of 261f93a, 8 cores) against
-       10,000 s and 30 minutes; on signoff/pending
+     - open: 13,494 s summed and 38.5 minutes of wall time (CI run of 261f93a, 8 cores), 10,261 s
+       and 28.2 minutes (CI run of 2685ddd), against 10,000 s and 30 minutes; on signoff/pending
    * - R22
      - the filter, the largest block, is a schematic, and its matching sets H(0), Q and the corner
      - serious

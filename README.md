@@ -120,10 +120,17 @@ for a free core):
 | bridge_afe: lpf_noise | 2 | 6 |
 | all | 170 | 13,494 |
 
+A second CI run, on a clean clone of 2685ddd (the same circuits and benches; 09:28:38 to
+09:56:51, nothing else running), printed the same figures in every row, took 28.2 minutes
+(bridge_afe's rows 1,317 s, its faults 242 s) and summed 10,261 s (offset 3,047, ripple 2,432,
+step 1,384, model 863, powerup 751, trim 435), so the sum moves by about a quarter from one run
+to the next on the same machine.
+
 The CI run of 522b1f5 summed about 21,700 s. The merged extraction halved the chain's
 transients, KLU took a further 10 to 45% off the offset and ripple runs, and the chain-gain
-fault's five step runs (about 2,100 s) became five noise runs (580 s). The aims of 10,000 s
-summed and 30 minutes of wall time are still missed and stand on signoff/pending: the 100
+fault's five step runs (about 2,100 s) became five noise runs (580 s). The aim of 10,000 s summed
+is missed in both runs and stands on signoff/pending, and the 30 minutes of wall time was met
+only in the second: the 100
 mismatch runs of the chopped chain are 54% of the sum, and a run of them takes about 1.3 to 1.5
 times as long with eight at once as alone (doc/design.md, Simulation cost).
 

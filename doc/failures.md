@@ -138,7 +138,7 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 | M copies alone gave the current of eight w = 4, l = 4 NMOS 0.60% sigma against 0.24% for eight separate fingers (30 groups at tt, one deck) | ngspice draws one mismatch sample for a device of M copies, with one finger's sigma | mult = M, which the kit's models take into vth0's sigma: 0.22% |
 | step.gain 24.577 merged against 24.569 per finger at tt, 24.538 against 24.530 at ss_hot (24.521 against 24.520 at ss_cold) | the bench's integration error at ngspice's default reltol, which differs with the netlist: the chopped DC gain read 24.5971 against 24.5861 at reltol = 1e-3 and 24.6345 against 24.6346 at 1e-4 (offset deck with a 5 mV step from the start, tt, no mismatch) | none: the merged netlist is kept; the gain row's figure carries about 0.2% of integration error against its +-3% limit |
 | ripple sample 7 at ss_cold read 0.270 mV with KLU against 0.316 mV with Sparse and rshunt (merged netlist) | both start from ngspice's transient operating point, which differs between the solvers; the filter's tail over the window was -25.4 mV against -5.6 mV | recorded; far from the 5 mV limit. A settled start at ss_cold (a longer record or a DC operating point) would remove it |
-| CI's summed simulation time 13,494 s against 10,000, and 38.5 minutes of wall time against 30 (CI run of 261f93a, 8 cores; the CI run of 522b1f5 summed about 21,700 s) | the 100 mismatch runs of the chopped chain are 7,310 s of it, and with eight runs at once each takes 1.3 to 1.5 times its time alone (offset 65 s a run in CI against 45 to 54 s alone); a quarter of the chain's time points are rejected at the clock edges | open: fewer rejected points at the chopper edges (not tried), and a DC path for gm_cell's well network so that no sample needs Sparse; on signoff/pending |
+| CI's summed simulation time 13,494 s against 10,000, and 38.5 minutes of wall time against 30 (CI run of 261f93a, 8 cores; 10,261 s and 28.2 minutes in the CI run of 2685ddd; the CI run of 522b1f5 summed about 21,700 s) | the 100 mismatch runs of the chopped chain are 7,310 s of it, and with eight runs at once each takes 1.3 to 1.5 times its time alone (offset 65 s a run in CI against 45 to 54 s alone); a quarter of the chain's time points are rejected at the clock edges | open: fewer rejected points at the chopper edges (not tried), and a DC path for gm_cell's well network so that no sample needs Sparse; on signoff/pending |
 
 ## Third phase: the planted faults
 
