@@ -34,75 +34,20 @@ XMF   vss   sm    vg   vg  sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 
 XMI   vg    vtune vdd  vdd sky130_fd_pr__pfet_01v8_lvt w={16*k} l=8 ad={4.64*k} as={4.64*k} pd={32*k+0.58} ps={32*k+0.58}
 
 * TAILS
-* 4 x I(N) a side in 8 separate degenerated units (their mismatch is the cell's offset);
-* 10/20 for flicker at the 8/16 unit's W/L and headroom
-XRT1a nt1a vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT1a s1   nb    nt1a vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT1b nt1b vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT1b s1   nb    nt1b vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT1c nt1c vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT1c s1   nb    nt1c vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT1d nt1d vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT1d s1   nb    nt1d vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT1e nt1e vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT1e s1   nb    nt1e vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT1f nt1f vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT1f s1   nb    nt1f vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT1g nt1g vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT1g s1   nb    nt1g vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT1h nt1h vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT1h s1   nb    nt1h vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT2a nt2a vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT2a s2   nb    nt2a vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT2b nt2b vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT2b s2   nb    nt2b vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT2c nt2c vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT2c s2   nb    nt2c vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT2d nt2d vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT2d s2   nb    nt2d vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT2e nt2e vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT2e s2   nb    nt2e vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT2f nt2f vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT2f s2   nb    nt2f vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT2g nt2g vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT2g s2   nb    nt2g vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
-XRT2h nt2h vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k}
-XMT2h s2   nb    nt2h vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58}
+* 4 x I(N) a side in 8 degenerated units on one source node (m = mult = 8: their summed mismatch
+* is the cell's offset); 10/20 for flicker at the 8/16 unit's W/L and headroom
+XRT1  nt1  vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k} m=8 mult=8
+XMT1  s1   nb    nt1 vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58} m=8 mult=8
+XRT2  nt2  vss   vss sky130_fd_pr__res_high_po w=0.35 l={86/k} m=8 mult=8
+XMT2  s2   nb    nt2 vss sky130_fd_pr__nfet_01v8 w={10*k} l=20 ad={2.9*k} as={2.9*k} pd={20*k+0.58} ps={20*k+0.58} m=8 mult=8
 
 * LOADS
-* 8 degenerated units a side on the sense diode; 9/12 for a low Vdsat (0.19 V at ss_hot, N = 31)
-XRL1a vdd   pl1a  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML1a dl1   cmc   pl1a vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL1b vdd   pl1b  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML1b dl1   cmc   pl1b vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL1c vdd   pl1c  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML1c dl1   cmc   pl1c vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL1d vdd   pl1d  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML1d dl1   cmc   pl1d vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL1e vdd   pl1e  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML1e dl1   cmc   pl1e vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL1f vdd   pl1f  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML1f dl1   cmc   pl1f vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL1g vdd   pl1g  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML1g dl1   cmc   pl1g vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL1h vdd   pl1h  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML1h dl1   cmc   pl1h vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL2a vdd   pl2a  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML2a dl2   cmc   pl2a vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL2b vdd   pl2b  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML2b dl2   cmc   pl2b vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL2c vdd   pl2c  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML2c dl2   cmc   pl2c vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL2d vdd   pl2d  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML2d dl2   cmc   pl2d vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL2e vdd   pl2e  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML2e dl2   cmc   pl2e vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL2f vdd   pl2f  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML2f dl2   cmc   pl2f vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL2g vdd   pl2g  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML2g dl2   cmc   pl2g vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-XRL2h vdd   pl2h  vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
-XML2h dl2   cmc   pl2h vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
+* 8 degenerated units a side on one source node, copying the sense diode; 9/12 for a low Vdsat
+* (0.19 V at ss_hot, N = 31)
+XRL1  vdd  pl1   vss sky130_fd_pr__res_high_po w=0.35 l={172/k} m=8 mult=8
+XML1  dl1  cmc   pl1 vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58} m=8 mult=8
+XRL2  vdd  pl2   vss sky130_fd_pr__res_high_po w=0.35 l={172/k} m=8 mult=8
+XML2  dl2  cmc   pl2 vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58} m=8 mult=8
 * cascodes in their own n-wells (body = source: no body-effect rise of Vsg); 32/4 for gm/gds ~ 75
 XMC1  vop   vbc   dl1  dl1 sky130_fd_pr__pfet_01v8_lvt w={32*k} l=4 nf={16*k} ad={4.64*k} as={5.22*k} pd={36.6*k} ps={41.2*k}
 XMC2  von   vbc   dl2  dl2 sky130_fd_pr__pfet_01v8_lvt w={32*k} l=4 nf={16*k} ad={4.64*k} as={5.22*k} pd={36.6*k} ps={41.2*k}
