@@ -176,8 +176,9 @@ Findings
        replaced by one aimed at the noise row
      - every figure on the per-finger and the merged netlist side by side (doc/design.md,
        Simulation cost); CI's summed time in the README
-     - open: 13,494 s summed and 38.5 minutes of wall time (CI run of 261f93a, 8 cores), 10,261 s
-       and 28.2 minutes (CI run of 2685ddd), against 10,000 s and 30 minutes; on signoff/pending
+     - met: 6,535 s summed and 17.6 minutes of wall time (CI run of f7b0db9, 8 cores, after the
+       schematic blocks' units became m = mult instances), against 10,000 s and 30 minutes;
+       13,494 s (261f93a) and 10,261 s (2685ddd) before
    * - R22
      - the filter, the largest block, is a schematic, and its matching sets H(0), Q and the corner
      - serious

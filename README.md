@@ -28,8 +28,12 @@ commit 261f93a (2026-12-24, 08:32 to 09:11, with an empty HOME, the clone beside
 that signoff's lock check ran). It ended SIGNOFF PASS on all four configurations: bridge_afe
 (lock, 24 of 24 rows, the three planted faults caught) and chop_in, ota_fc and rfb (lock, DRC,
 LVS, extraction, their row; rfb's run caught the layout fault). signoff/pending still holds
-afe_ctrl in the chain benches, the drawn filter, the design-review finding R2 and the CI time.
-Offset and ripple are signoff's statistic over the samples (mean +- 3 sigma, mean + 3 sigma).
+afe_ctrl in the chain benches, the drawn filter, the design-review finding R2 and the command
+benches' init. The same command on a clean clone of f7b0db9 (gm_cell's and bias_dac's units as
+m = mult instances; 15:18:46 to 15:36:23, empty HOME, beside the project) ended SIGNOFF PASS on
+all four configurations again, with 127 tests passed, the same figures in every row but the
+four marked "CI of f7b0db9" (new mismatch draws and the model's chopped run), and 6,535 s
+summed. Offset and ripple are signoff's statistic over the samples (mean +- 3 sigma, mean + 3 sigma).
 Chain rows run on the extracted chop_in, ota_fc and rfb, with parallel fingers merged
 (layout/extract.tcl), and the other blocks as schematics ("layout"); lpf-only rows are
 schematic; the model's rows run the real-number model against the chain at the same corner.
@@ -40,8 +44,8 @@ schematic; the model's rows run the real-number model against the chain at the s
 | input noise at 1 kHz, chopped estimate (nV/rtHz) | <= 30 | 25.07 | ss_hot | 17.22 to 25.07 | layout | met (tt 20.80, stretch 22 met) |
 | own: the chain's input noise, amplifier and filter (nV/rtHz) | <= 30 | 26.23 | ss_hot | 18.26 to 26.23 | layout | met |
 | own: filter noise referred to the bridge (nV/rtHz) | <= 10 | 7.72 | ss_hot | 6.90 (tt) | schematic | met |
-| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | -28.02 | ss_hot | -28.02 to 26.08 | layout | met |
-| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 1.21 | ff_cold | 0.63 to 1.21 | layout | met |
+| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | 26.09 | ss_hot | -21.88 to 26.09 (CI of f7b0db9) | layout | met |
+| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 0.743 | ff_hot | worst of five corners (CI of f7b0db9) | layout | met |
 | OTA differential loop phase margin (deg) | >= 60 | 65.6 | ff_cold | 65.6 to 75.1 | layout | met |
 | OTA common-mode loop phase margin (deg) | >= 60 | 63.8 | ff_cold | 63.8 to 71.7 | layout | met |
 | supply current at tt, bridge excluded (uA) | <= 800 | 487.4 | tt | 363.8 to 639.0 over corners | layout | met |
@@ -52,8 +56,8 @@ schematic; the model's rows run the real-number model against the chain at the s
 | own: tuning-loop error after power-up (mV) | <= 10 | 1.58 | ss_cold | 0.79 to 1.58 | layout | met |
 | own: OTA DC gain loaded by rfb (dB) | >= 86 | 89.5 | ss_hot | 89.5 to 103.3 | layout | met |
 | cutoff error after the trim (%), trim measurements | <= 10, <= 6 | 2.70, 5 | ss_hot, ss_cold | 1.19 to 2.70 | schematic | met |
-| model against the chain on DC gain (%) | <= 1.5 | 0.016 | ff_hot | 0.006 to 0.016 | model | met |
-| THD, 2.5 kHz, 16 mV pp, on the model (dBc) | <= -50 (stretch) | -59.7 | ss_cold | -69.4 (tt) to -59.7 | model | met |
+| model against the chain on DC gain (%) | <= 1.5 | 0.0455 | ss_cold | 0.0213 to 0.0455 (CI of f7b0db9) | model | met |
+| THD, 2.5 kHz, 16 mV pp, on the model (dBc) | <= -50 (stretch) | -59.28 | ss_cold | -69.26 (tt) to -59.28 (CI of f7b0db9) | model | met |
 | afe_ctrl bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | three seeds, 4000 loads each, around the model | logic | met |
 | afe_ctrl flow: violations; setup / hold slack, 5% derate (ns) | 0; >= 0 | 0; 2497.5 / 0.16 | slow / fast Liberty | | flow | met |
 
@@ -89,50 +93,44 @@ step record of the CI run of 261f93a; the datasheet's other plots come from the 
 
 ## CI time
 
-The CI run of 261f93a took 38.5 minutes (08:32:16 to 09:10:49) on the 8-core machine with
-nothing else running: the venv, pytest, the layouts and their extraction about 1 minute,
-bridge_afe's `signoff run` 35 minutes (rows 1,732 s, planted faults 380 s) and the three block
-configurations 2.5 minutes. The table sums each simulation run's time from its deck (or its
-command) to its last file, over its corners and samples, as doc/ci_time.py reads them from the
-run folders (one ngspice thread a run, up to eight at once, so a run's time includes any wait
-for a free core):
+The CI run of f7b0db9 took 17.6 minutes (15:18:46 to 15:36:23) on the 8-core machine with
+nothing else running: bridge_afe's `signoff run` with its rows 838 s and its planted faults
+101 s, then the three block configurations. The table sums each simulation run's time from its
+deck (or its command) to its last file, over its corners and samples, as doc/ci_time.py reads
+them from that run's folders (one ngspice thread a run, up to eight at once, so a run's time
+includes any wait for a free core):
 
 | configuration: bench | runs | seconds |
 |---|---|---|
-| bridge_afe: offset | 60 | 3,878 |
-| bridge_afe: ripple | 40 | 3,432 |
-| bridge_afe: step | 5 | 1,336 |
-| bridge_afe: model | 5 | 1,334 |
-| bridge_afe: powerup | 5 | 1,110 |
-| bridge_afe: fault bias_dac_ota_units (noise) | 5 | 580 |
-| bridge_afe: trim | 5 | 554 |
-| chop_in: noise | 5 | 365 |
-| bridge_afe: noise | 5 | 333 |
-| bridge_afe: flow | 1 | 108 |
-| bridge_afe: stb_lpf | 5 | 104 |
-| bridge_afe: fault tune_amp_no_cc (stb_lpf) | 5 | 98 |
-| rfb: dc_gain | 5 | 77 |
-| bridge_afe: logic | 1 | 73 |
-| bridge_afe: fault logic_one_flop_sync (logic) | 1 | 57 |
-| bridge_afe: ota_ol | 5 | 26 |
-| bridge_afe: stb | 5 | 14 |
-| ota_fc: stb | 5 | 10 |
-| bridge_afe: lpf_noise | 2 | 6 |
-| all | 170 | 13,494 |
+| bridge_afe: offset | 60 | 1,880 |
+| bridge_afe: ripple | 40 | 1,787 |
+| bridge_afe: step | 5 | 671 |
+| bridge_afe: powerup | 5 | 598 |
+| bridge_afe: model | 5 | 595 |
+| bridge_afe: trim | 5 | 232 |
+| chop_in: noise | 5 | 186 |
+| bridge_afe: fault bias_dac_ota_units (noise) | 5 | 149 |
+| bridge_afe: flow | 1 | 94 |
+| bridge_afe: noise | 5 | 84 |
+| bridge_afe: logic | 1 | 59 |
+| bridge_afe: fault logic_one_flop_sync (logic) | 1 | 50 |
+| bridge_afe: stb_lpf | 5 | 33 |
+| bridge_afe: fault tune_amp_no_cc (stb_lpf) | 5 | 33 |
+| rfb: dc_gain | 5 | 32 |
+| bridge_afe: ota_ol | 5 | 28 |
+| bridge_afe: stb | 5 | 12 |
+| ota_fc: stb | 5 | 11 |
+| bridge_afe: lpf_noise | 2 | 3 |
+| all | 170 | 6,535 |
 
-A second CI run, on a clean clone of 2685ddd (the same circuits and benches; 09:28:38 to
-09:56:51, nothing else running), printed the same figures in every row, took 28.2 minutes
-(bridge_afe's rows 1,317 s, its faults 242 s) and summed 10,261 s (offset 3,047, ripple 2,432,
-step 1,384, model 863, powerup 751, trim 435), so the sum moves by about a quarter from one run
-to the next on the same machine.
-
-The CI run of 522b1f5 summed about 21,700 s. The merged extraction halved the chain's
-transients, KLU took a further 10 to 45% off the offset and ripple runs, and the chain-gain
-fault's five step runs (about 2,100 s) became five noise runs (580 s). The aim of 10,000 s summed
-is missed in both runs and stands on signoff/pending, and the 30 minutes of wall time was met
-only in the second: the 100
-mismatch runs of the chopped chain are 54% of the sum, and a run of them takes about 1.3 to 1.5
-times as long with eight at once as alone (doc/design.md, Simulation cost).
+Earlier runs of the same command: 13,494 s summed and 38.5 minutes (261f93a), 10,261 s and
+28.2 minutes (2685ddd, the same circuits as 261f93a, so the sum moves by about a quarter from
+one run to the next), about 21,700 s (522b1f5). The merged extraction halved the chain's
+transients, KLU took 10 to 45% off the offset and ripple runs, and the chain-gain fault's five
+step runs became five noise runs; f7b0db9 writes the schematic blocks' equal units as one
+instance each (m = mult), which took a fifth off a chain run alone (doc/design.md, Simulation
+cost). The filter, when drawn, adds its own configuration and its extracted netlist to this
+sum.
 
 ## The two commands
 

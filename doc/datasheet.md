@@ -44,7 +44,8 @@ slow corners at 1.62 V with resistors and capacitors high, fast at 1.98 V with t
 ## Results
 
 All figures: the CI run of commit 261f93a (`bash .ci/run` with CI=true on a clean clone,
-2026-12-24, SIGNOFF PASS on all four configurations), worst over the five corners; "layout"
+2026-12-24, SIGNOFF PASS on all four configurations), worst over the five corners, except the
+four marked "CI of f7b0db9", from the same command on f7b0db9, whose other figures are the same; "layout"
 means the chain ran on the extracted chop_in, ota_fc and rfb with the other blocks as
 schematics; "model" the real-number model against the chain at the same corner; "logic" and
 "flow" afe_ctrl's own benches.
@@ -54,8 +55,8 @@ schematics; "model" the real-number model against the chain at the same corner; 
 | gain from the bridge (V/V) | 24.5 +- 3% | 24.523 to 24.578 | layout |
 | input noise at 1 kHz, chopped estimate (nV/rtHz) | <= 30 (stretch 22 at tt) | 25.07 worst (ss_hot), 20.80 at tt | layout |
 | the chain's input noise, amplifier and filter (nV/rtHz) | <= 30 | 26.23 worst (ss_hot) | layout |
-| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | -28.02 to 26.08 | layout |
-| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 1.21 worst (ff_cold) | layout |
+| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | -21.88 to 26.09 (CI of f7b0db9) | layout |
+| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 0.743 worst (ff_hot; CI of f7b0db9) | layout |
 | OTA phase margin, differential / common mode (deg) | >= 60 | 65.6 / 63.8 worst (ff_cold) | layout |
 | supply current at tt, bridge excluded (uA) | <= 800 | 487.4 (363.8 to 639.0 over corners) | layout |
 | step settling to 5% (us) | <= 200 | 34.8 to 48.4 (tt 40.5) | layout |
@@ -64,8 +65,8 @@ schematics; "model" the real-number model against the chain at the same corner; 
 | filter loops' phase margin (deg) | >= 60 | 62.8 worst (ff_hot) | schematic |
 | Vref level loop phase margin (deg) | >= 60 | 76.5 worst (ss_hot) | schematic |
 | common-mode error after power-up (mV) | <= 50 | 1.91 worst | layout |
-| model against transistors on DC gain (%) | <= 1.5 | 0.006 (tt) to 0.016 (ff_hot) | model |
-| THD, 2.5 kHz, 16 mV pp at the input (dBc) | <= -50 (stretch) | -59.7 worst (ss_cold), -69.4 at tt | model |
+| model against transistors on DC gain (%) | <= 1.5 | 0.0213 to 0.0455 (ss_cold; CI of f7b0db9) | model |
+| THD, 2.5 kHz, 16 mV pp at the input (dBc) | <= -50 (stretch) | -59.28 worst (ss_cold), -69.26 at tt (CI of f7b0db9) | model |
 | afe_ctrl bench failures, reset unknowns | 0, 0 | 0, 0 (three seeds, 4000 loads each) | logic |
 | afe_ctrl flow: violations, setup / hold slack (ns) | 0, >= 0 | 0, 2497.5 / 0.16 | flow |
 

@@ -121,8 +121,8 @@ We moved the damping cell to the output integrator and widened the two cells tha
   during the redesign). The first filter gave 11.07 kHz and Q 0.711.
 - gm_cell takes a parameter k (default 1). Every width, nf and junction area scales by k, and every
   res_high_po keeps w = 0.35 with its length divided by k, so the conductance scales by k and all
-  node voltages stay put. bias_dac feeds 3 x I(N) on itail1 and itail3 from three separate 8/8
-  sinks each. The triode XMR and the follower XMF are m = k copies of the one-wide device (see
+  node voltages stay put. bias_dac feeds 3 x I(N) on itail1 and itail3 from three 8/8 sinks each
+  (one instance, m = mult = 3). The triode XMR and the follower XMF are m = k copies of the one-wide device (see
   failure 3). The filter keeps five gm_cell instances.
 - Miller caps of the common-mode loops: node 1 64 x 64 um (8.2 pF a side), output 45 x 45 um,
   master 50 x 50 um.
@@ -189,7 +189,9 @@ plus the follower's ~0.5 uA: about 7.5 uA in all.
 
 ## bias_dac (cells/bias_dac.spice)
 
-Since the second phase itail1 and itail3 carry 3 x I(N) from three separate 8/8 sinks each.
+Since the second phase itail1 and itail3 carry 3 x I(N) from three 8/8 sinks each. Since
+f7b0db9 a group of equal units on the same nets is one instance with m = mult = units: the
+DAC's base and bits, the 3-unit sinks, and the PTAT pair's 2 and 8 units (see Simulation cost).
 
 bias_dac -- bias of bridge_afe: mirrors of the 1 uA PTAT iref, the 5-bit corner current
 I(N) = Iu (16 + N), Iu = 20 nA, and vcm = vdd/2.
@@ -623,6 +625,28 @@ per-finger sample is that netlist's own draw):
 The other benches under `signoff sim`, per finger against merged, two runs side by side: step
 375 / 185 s at tt, 357 / 173 at ss_hot, 402 / 177 at ss_cold; noise 75 / 48 s at tt; stb 13 / 7
 s; ota_ol 27 / 6 s.
+
+Units of the schematic blocks (f7b0db9). gm_cell's tails and loads were eight separate
+degenerated units a side, each on its own source node, and bias_dac's DAC bits, 3-unit sinks and
+PTAT pair separate instances: 5 x 64 tail and load elements and 45 MOS in all. Each group is
+now one instance with m = mult = its units, and a gm_cell side's eight tail (or load) units
+share one source node, which the drawn filter will strap. At nominal the circuit is the same
+(the eight nodes sat at one voltage); with mismatch one draw at sigma / sqrt(m) stands for the
+sum of m draws, as in the merged extraction above. `signoff sim` at tt, no mismatch, before
+and after: step gain 24.578 and settle_us 40.456, idd 487.38 uA, noise 20.802 and chain noise
+21.916 nV/rtHz, cutoff 2.1665% (code 11), pm_lpf 64.955 and pm_level 78.257 deg, all
+unchanged. One offset sample at tt alone in ngspice: 20.9 s before, 16.3 s after (matrix load
+12.97 to 9.18 s); the samples are new draws.
+
+Why ff_cold runs take about twice as long as the other corners (CI of 2685ddd: offset 80.8 s a
+run at ff_cold against 33.7 to 49.3 s): ngspice takes 8.4 Newton iterations a time point there
+against 4.2 at tt (one offset sample, 45 us). Short runs at ff_cold with parts replaced by
+ideal ones: the four filter gm_cells, the tuning master, bias_dac, chop_in, the bridge's
+B-source or the clock edge (2 to 10 ns) left it at 8.5 to 9.7; ff at 27 C read 4.2; chop_out
+replaced by two resistors read 2.6. Two thirds of the points fall 10 to 30 ns after a clock
+edge, while chop_out's RC delay lines and gates switch (1,567 of 2,997 points at ff_cold, 890
+of 2,216 at tt). rshunt (1e10 or 1e12) and itl4 = 30 or 100 changed nothing. chop_out is kept
+as it is: its timing sets the offset row.
 
 ## Trim procedure (trim/)
 

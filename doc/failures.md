@@ -140,6 +140,14 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 | ripple sample 7 at ss_cold read 0.270 mV with KLU against 0.316 mV with Sparse and rshunt (merged netlist) | both start from ngspice's transient operating point, which differs between the solvers; the filter's tail over the window was -25.4 mV against -5.6 mV | recorded; far from the 5 mV limit. A settled start at ss_cold (a longer record or a DC operating point) would remove it |
 | CI's summed simulation time 13,494 s against 10,000, and 38.5 minutes of wall time against 30 (CI run of 261f93a, 8 cores; 10,261 s and 28.2 minutes in the CI run of 2685ddd; the CI run of 522b1f5 summed about 21,700 s) | the 100 mismatch runs of the chopped chain are 7,310 s of it, and with eight runs at once each takes 1.3 to 1.5 times its time alone (offset 65 s a run in CI against 45 to 54 s alone); a quarter of the chain's time points are rejected at the clock edges | open: fewer rejected points at the chopper edges (not tried), and a DC path for gm_cell's well network so that no sample needs Sparse; on signoff/pending |
 
+## Fourth session: simulation cost and the command benches' init
+
+| what failed | cause | fix |
+|---|---|---|
+| CI's summed time stayed over 10,000 s after the merged extraction and KLU (attempt 2 of the budget: the table above is attempt 1) | the schematic blocks still held every unit as its own instance: 5 x 64 tail and load elements in the filter's gm_cells, 45 MOS in bias_dac; one offset sample at tt spent 12.97 s of 20.9 in matrix load | each group of equal units is one instance with m = mult (f7b0db9): 16.3 s for that sample, nominal figures at tt unchanged (doc/design.md, Simulation cost); the CI run of f7b0db9 summed 6,535 s in 17.6 minutes, SIGNOFF PASS on all four configurations |
+| ff_cold runs take twice the time of the other corners | 8.4 Newton iterations a time point against 4.2 at tt, at chop_out's gates 10 to 30 ns after each clock edge (bisected with ideal stand-ins, doc/design.md) | none: chop_out's timing sets the offset row; recorded |
+| model.chain_gain read 24.737 at tt on f7b0db9 against the step bench's 24.578 (24.579 before) | model/run.py and trim/run.py write their own .spiceinit into the run folder, which ngspice reads before signoff's (SPICE_USERINIT_DIR), so their decks run without ngbehavior=hsa: the kit's res_high_po then counts its two parasitic capacitors at m = 1 instead of 0.5 (twice the capacitance, one 86 um unit's current at 100 MHz), and the chopped transient's edge glitch, whose area is the settling loss, moved (s = 0.217% against 0.821%) | tried: both scripts leave no .spiceinit, so signoff's init applies: the chopped gain reads 24.59961 as before, chain_gain 24.580, cutoff at tt 2.154% (2.1665). Not landed: under hsa every point of model's DC sweep (chain_dc) needs gmin stepping, 130 s at tt against 18 s; KLU, itl2 = 200, rshunt, ideal stand-ins for bias_dac, the choppers, the filter's cells and the fixture's B-sources did not change it. Open, on signoff/pending |
+
 ## Third phase: the planted faults
 
 | what failed | cause | fix |
