@@ -628,7 +628,7 @@ s; ota_ol 27 / 6 s.
 
 Units of the schematic blocks (f7b0db9). gm_cell's tails and loads were eight separate
 degenerated units a side, each on its own source node, and bias_dac's DAC bits, 3-unit sinks and
-PTAT pair separate instances: 5 x 64 tail and load elements and 45 MOS in all. Each group is
+PTAT pair separate instances: 5 x 64 tail and load elements, and 62 MOS in nine groups. Each group is
 now one instance with m = mult = its units, and a gm_cell side's eight tail (or load) units
 share one source node, which the drawn filter will strap. At nominal the circuit is the same
 (the eight nodes sat at one voltage); with mismatch one draw at sigma / sqrt(m) stands for the

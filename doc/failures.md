@@ -144,9 +144,9 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 
 | what failed | cause | fix |
 |---|---|---|
-| CI's summed time stayed over 10,000 s after the merged extraction and KLU (attempt 2 of the budget: the table above is attempt 1) | the schematic blocks still held every unit as its own instance: 5 x 64 tail and load elements in the filter's gm_cells, 45 MOS in bias_dac; one offset sample at tt spent 12.97 s of 20.9 in matrix load | each group of equal units is one instance with m = mult (f7b0db9): 16.3 s for that sample, nominal figures at tt unchanged (doc/design.md, Simulation cost); the CI run of f7b0db9 summed 6,535 s in 17.6 minutes, SIGNOFF PASS on all four configurations |
+| CI's summed time stayed over 10,000 s after the merged extraction and KLU (attempt 2 of the budget: the table above is attempt 1) | the schematic blocks still held every unit as its own instance: 5 x 64 tail and load elements in the filter's gm_cells, 62 MOS in nine groups in bias_dac; one offset sample at tt spent 12.97 s of 20.9 in matrix load | each group of equal units is one instance with m = mult (f7b0db9): 16.3 s for that sample, nominal figures at tt unchanged (doc/design.md, Simulation cost); the CI run of f7b0db9 summed 6,535 s in 17.6 minutes, SIGNOFF PASS on all four configurations |
 | ff_cold runs take twice the time of the other corners | 8.4 Newton iterations a time point against 4.2 at tt, at chop_out's gates 10 to 30 ns after each clock edge (bisected with ideal stand-ins, doc/design.md) | none: chop_out's timing sets the offset row; recorded |
-| model.chain_gain read 24.737 at tt on f7b0db9 against the step bench's 24.578 (24.579 before) | model/run.py and trim/run.py write their own .spiceinit into the run folder, which ngspice reads before signoff's (SPICE_USERINIT_DIR), so their decks run without ngbehavior=hsa: the kit's res_high_po then counts its two parasitic capacitors at m = 1 instead of 0.5 (twice the capacitance, one 86 um unit's current at 100 MHz), and the chopped transient's edge glitch, whose area is the settling loss, moved (s = 0.217% against 0.821%) | tried: both scripts leave no .spiceinit, so signoff's init applies: the chopped gain reads 24.59961 as before, chain_gain 24.580, cutoff at tt 2.154% (2.1665). Not landed: under hsa every point of model's DC sweep (chain_dc) needs gmin stepping, 130 s at tt against 18 s; KLU, itl2 = 200, rshunt, ideal stand-ins for bias_dac, the choppers, the filter's cells and the fixture's B-sources did not change it. Open, on signoff/pending |
+| model.chain_gain read 24.737 at tt on f7b0db9 against the step bench's 24.578 (24.579 before) | model/run.py and trim/run.py write their own .spiceinit into the run folder, which ngspice reads before signoff's (SPICE_USERINIT_DIR), so their decks run without ngbehavior=hsa: the kit's res_high_po then counts its two parasitic capacitors at m = 1 instead of 0.5 (eight 86 um units at 1 V and 100 MHz: 15.3 uA of capacitive current against 7.65 uA, merged or separate alike), and the chopped transient's edge glitch, whose area is the settling loss, moved (s = 0.217% against 0.821%) | tried: both scripts leave no .spiceinit, so signoff's init applies: the chopped gain reads 24.59961 as before, chain_gain 24.580, cutoff at tt 2.154% (2.1665). Not landed: under hsa every point of model's DC sweep (chain_dc) needs gmin stepping, 130 s at tt against 18 s; KLU, itl2 = 200, rshunt, ideal stand-ins for bias_dac, the choppers, the filter's cells and the fixture's B-sources did not change it. Open, on signoff/pending |
 
 ## Third phase: the planted faults
 
