@@ -4,10 +4,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/bridge_afe.toml
 
-.PHONY: setup cosim sim test pytest signoff layout wires extracted layout-plots datasheet-plots model_tt noise_tt multisine longnoise clockstop crossings overload lpf_h0 lpf_noise blocks
+.PHONY: setup cosim sim test pytest signoff layout wires extracted layout-plots datasheet-plots model_tt noise_tt multisine longnoise clockstop crossings overload lpf_h0 lpf_noise lpf_loops blocks
 
 # Drawn blocks: one Magic script each (layout/CELL.tcl) writes build/gds/CELL.gds.
-LAYOUTS := chop_in ota_fc rfb
+LAYOUTS := chop_in ota_fc rfb lpf
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 setup: $(VENV)/.done
@@ -30,19 +30,23 @@ signoff: setup layout wires extracted cosim
 	@set -e; for cfg in $(CONFIGS); do echo "== signoff run $$cfg"; signoff run $$cfg; done
 
 # Longer runs for the design review, recorded in doc/design_review.rst (failures too).
-overload: setup extracted cosim   # R2: +10 mV full scale at ss_cold; lpf driven with 245 mV +- 128 mV at 200 kHz
+overload: setup wires extracted cosim   # R2: +10 mV full scale at ss_cold; lpf driven with 245 mV +- 128 mV at 200 kHz
 	$(SIM) overload --corner ss_cold
 	$(SIM) lpf_overload --corner ss_cold
 
-lpf_h0: setup extracted     # R7: lpf H(0) at N = 0, 16, 31 at ss_hot and ff_cold
+lpf_h0: setup wires extracted     # R7: lpf H(0) at N = 0, 16, 31 at ss_hot and ff_cold
 	$(SIM) lpf_h0 --corner ss_hot
 	$(SIM) lpf_h0 --corner ff_cold
 
-lpf_noise: setup extracted  # R8: lpf with bias_dac, noise referred to the bridge, at tt and ss_hot
+lpf_noise: setup wires extracted  # R8: lpf with bias_dac, noise referred to the bridge, at tt and ss_hot
 	$(SIM) lpf_noise --corner tt
 	$(SIM) lpf_noise --corner ss_hot
 
-clockstop: setup extracted  # clk and clkb held 50 us in each of four states, then restarted: tt and ss_cold
+lpf_loops: setup layout wires extracted   # the filter's loops from a small step each, on the drawn filter
+	$(SIM) lpf_loops --corner ff_hot
+	$(SIM) lpf_loops --corner ss_cold
+
+clockstop: setup wires extracted  # clk and clkb held 50 us in each of four states, then restarted: tt and ss_cold
 	$(SIM) clockstop --corner tt,ss_cold --at state=0,1,2,3 -j 4 --out build/clockstop
 
 # Crossings that the sign-off corners leave out (benches/crossings.toml; not run by CI)
@@ -51,7 +55,7 @@ XBENCHES := chop dac ota_ol stb dc_gain lpf_ac trim
 crossings: setup layout wires
 	@set -e; for b in $(XBENCHES); do signoff sim benches/crossings.toml $$b --corner $(XCORNERS) -j 3 --out build/crossings/$$b; done
 
-blocks: setup extracted     # block benches at typical: choppers, bias DAC, the OTA loaded by rfb, the filter
+blocks: setup wires extracted     # block benches at typical: choppers, bias DAC, the OTA loaded by rfb, the filter
 	$(SIM) chop --corner tt
 	$(SIM) dac --corner tt
 	$(SIM) ota_ol --corner tt
@@ -91,11 +95,12 @@ NAME ?= signoff run
 datasheet-plots: setup
 	python doc/plots/plot_datasheet.py $(RUN) "$(NAME)"
 
-# A drawn block's schematic (cells/CELL.spice) is what LVS reads and carries no wire loads. Where
-# the block runs as a schematic in another block's configuration, it runs as build/sim/CELL.spice:
-# the same subcircuit with the estimated loads of cells/wires/CELL.spice inserted before .ends
-# (design review R16). Generated here, never committed.
-wires: $(LAYOUTS:%=build/sim/%.spice)
+# A drawn block's schematic (cells/CELL.spice), and those of lpf's cells gm_cell and tune_amp, are
+# what LVS reads and carry no wire loads. Where one runs as a schematic, it runs as
+# build/sim/CELL.spice: the same subcircuit with the estimated loads of cells/wires/CELL.spice
+# inserted before .ends (design review R16, R24). Generated here, never committed.
+WIRED := $(LAYOUTS) gm_cell tune_amp
+wires: $(WIRED:%=build/sim/%.spice)
 build/sim/%.spice: cells/%.spice cells/wires/%.spice
 	@mkdir -p build/sim
 	awk -v w=cells/wires/$*.spice '/^\.ends/{while((getline l < w) > 0) print l} {print}' $< > $@

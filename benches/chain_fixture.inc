@@ -30,9 +30,8 @@ Rclkb clkbs clkb 1k
 * (sources, from code and chop) or benches/ctrl_word.inc (afe_ctrl through d_cosim).
 .include benches/iref.inc
 
-* The IP (its parents pulled in here; signoff supplies the leaf cells), and the next stage's
-* load: 10 pF per output.
-.include cells/lpf.spice
+* The IP (its top pulled in here; signoff supplies the blocks, the drawn lpf among them), and
+* the next stage's load: 10 pF per output.
 .include cells/bridge_afe.spice
 Xdut vdd 0 inp inn outp outn clk clkb chop_en iref trim4 trim3 trim2 trim1 trim0 bridge_afe
 Clp outp 0 10p

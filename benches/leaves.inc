@@ -2,6 +2,7 @@
 .include build/sim/ota_fc.spice
 .include build/sim/rfb.spice
 .include cells/chop_out.spice
-.include cells/gm_cell.spice
-.include cells/tune_amp.spice
+.include build/sim/gm_cell.spice
+.include build/sim/tune_amp.spice
+.include build/sim/lpf.spice
 .include cells/bias_dac.spice

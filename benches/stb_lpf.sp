@@ -23,12 +23,12 @@ XC1a n1p n1n sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=90
 XC1b n1n n1p sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=90
 XC2a vop von sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=11
 XC2b von vop sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=11
-XCM1p cm1d n1p sky130_fd_pr__cap_mim_m3_1 w=64 l=64
-XCM1n cm1d n1n sky130_fd_pr__cap_mim_m3_1 w=64 l=64
-XCM2p cm2d vop sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-XCM2n cm2d von sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-XCMMp cmmd vsp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCMMn cmmd vsn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCM1p cm1d n1p sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 m=5
+XCM1n cm1d n1n sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 m=5
+XCM2p cm2d vop sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=3
+XCM2n cm2d von sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=3
+XCMMp cmmd vsp sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
+XCMMn cmmd vsn sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
 Cw_n1p n1p 0 50f
 Cw_n1n n1n 0 50f
 Cw_vt vtl 0 100f

@@ -73,11 +73,4 @@ XRDB  vdd   pdb   vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
 XMDB  cmo   cmo   pdb  vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
 XRDA  vdd   pda   vss sky130_fd_pr__res_high_po w=0.35 l={172/k}
 XMDA  sa    sa    pda  vdd sky130_fd_pr__pfet_01v8_lvt w={9*k} l=12 ad={2.61*k} as={2.61*k} pd={18*k+0.58} ps={18*k+0.58}
-
-* WIRE LOAD ESTIMATES
-Cw_s1  s1  vss 5f
-Cw_s2  s2  vss 5f
-Cw_op  vop vss 10f
-Cw_on  von vss 10f
-Cw_cmc cmc vss 10f
 .ends gm_cell

@@ -25,16 +25,12 @@ XC2a vop von sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=11
 XC2b von vop sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=11
 
 * COMMON-MODE COMPENSATION
-* Miller caps from each sensing cell's cm node to both outputs of its node
-XCM1p cm1 n1p sky130_fd_pr__cap_mim_m3_1 w=64 l=64
-XCM1n cm1 n1n sky130_fd_pr__cap_mim_m3_1 w=64 l=64
-XCM2p cm2 vop sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-XCM2n cm2 von sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-XCMMp cmm vsp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XCMMn cmm vsn sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* WIRE LOAD ESTIMATES
-Cw_n1p n1p vss 50f
-Cw_n1n n1n vss 50f
-Cw_vt vtune vss 100f
+* Miller caps from each sensing cell's cm node to both outputs of its node, in units of at most
+* 30 um a side (the kit's MIM limit) with the areas of the first cut's 64, 45 and 50 um squares
+XCM1p cm1 n1p sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 m=5
+XCM1n cm1 n1n sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6 m=5
+XCM2p cm2 vop sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=3
+XCM2n cm2 von sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=3
+XCMMp cmm vsp sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
+XCMMn cmm vsn sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4
 .ends lpf

@@ -33,9 +33,10 @@ XAL1  da    da    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 p
 XAL2  gd    da    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * its tail, I(N)/2 (one unit): gm ~ 3.6 uS at N = 16
 XAT   ta    nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller compensation of the level loop (gd -> vrp), MIM 45 x 45 um, 4 pF: crossover gm/(2 pi C)
-* ~ 140 kHz at N = 16, well under the pole at vrp (the master's inputs and R_v)
-XCM gd vrp sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* Miller compensation of the level loop (gd -> vrp), MIM 2028 um^2, 4 pF: crossover gm/(2 pi C)
+* ~ 140 kHz at N = 16, well under the pole at vrp (the master's inputs and R_v); three 26 um units,
+* the kit's MIM being at most 30 um a side
+XCM gd vrp sky130_fd_pr__cap_mim_m3_1 w=26 l=26 m=3
 
 * --- tuning OTA: vtune = A (vsp - vsn) -----------------------------------------------------------
 * R_L across the master's outputs: 250 kOhm (1 MOhm left 57 deg at ss_cold, N = 31; 500 kOhm
@@ -62,11 +63,4 @@ XBT   tb    nr    vss  vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 * drives; about 10 pF (1200 um^2): the loop's dominant pole; 5 pF left 49 deg at ss_cold with
 * the first filter, 60.2 deg with the second-phase one (stb_lpf)
 XCC vdd vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12
-
-* wire load estimate
-Cw_vt vtune vss 30f
-* wire load estimate
-Cw_sp vsp vss 10f
-* wire load estimate
-Cw_sn vsn vss 10f
 .ends tune_amp

@@ -28,6 +28,14 @@ def header_without_temp(path):
     return "\n".join(x for x in lines if not x.lower().startswith(".temp"))
 
 
+def bias_dac_include():
+    """bias_dac's schematic, where the configuration does not list it (lpf.toml draws lpf alone)."""
+    netlist = Path(env("SIGNOFF_NETLIST")).read_text().lower()
+    if ".subckt bias_dac " in netlist:
+        return ""
+    return f".include {ROOT / 'cells/bias_dac.spice'}"
+
+
 def deck(code, temp, analysis, record):
     m = measure
     if analysis == "tran":
@@ -42,6 +50,7 @@ def deck(code, temp, analysis, record):
     return f"""trim measurement: lpf with bias_dac, code {code}, {temp} C
 {header_without_temp(env('SIGNOFF_HEADER'))}
 .include {env('SIGNOFF_NETLIST')}
+{bias_dac_include()}
 .temp {temp}
 .param vdd = {float(env('SIGNOFF_VDD'))} code = {code} rsrc = 1k
 Vdd vdd 0 {{vdd}}
