@@ -6,7 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[2]
-CELLS = ["chop_in", "ota_fc", "rfb"]
+CELLS = ["chop_in", "ota_fc", "rfb", "lpf"]
 LYP = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WIDTH = 900
 

@@ -124,10 +124,49 @@ We moved the damping cell to the output integrator and widened the two cells tha
   node voltages stay put. bias_dac feeds 3 x I(N) on itail1 and itail3 from three 8/8 sinks each
   (one instance, m = mult = 3). The triode XMR and the follower XMF are m = k copies of the one-wide device (see
   failure 3). The filter keeps five gm_cell instances.
-- Miller caps of the common-mode loops: node 1 64 x 64 um (8.2 pF a side), output 45 x 45 um,
-  master 50 x 50 um.
+- Miller caps of the common-mode loops, in MIM units of at most 30 um a side (the kit's
+  generator clamps a larger one): node 1 five 28.6 um units a side (8.2 pF), output three 26 um
+  units, master four 25 um units, the areas of the first cut's 64, 45 and 50 um squares.
 - Supply current of lpf with bias_dac at tt, N = 16: 97.7 uA, against 65.8 uA for the first
   filter (+32 uA).
+
+Layout (layout/lpf.tcl), 2,175 x 574 um, 1,249,200 um^2 (lpf.area_um2 of `signoff run
+signoff/lpf.toml` on 809313b). lpf is drawn flat in six blocks side by side: the C1/C2 array, G1
+with G3, G4, the master, G2 and tune_amp. Each block is a stack of device rows with a channel of
+metal3 tracks between rows. Every terminal drops to its net's track on a metal2 stub (metal4 for
+the MIM plates), and metal4 spines at the block's left join a net's tracks across channels. The
+blocks' ports drop on metal4 to one channel of tracks under all six, which carries lpf's ports
+and the nets between blocks. This is ota_fc's row-and-channel scheme. The procedures are copied
+into lpf.tcl, and the next issue moves them into one file.
+
+- G1 and G3 are one block. Each k = 3 unit is three fingers of the k = 1 unit over one resistor
+  of a third the length, and the two cells' units alternate along every row: tails, bias units,
+  loads and sense diodes. Their input pairs cannot interleave finger by finger, because each side
+  sits in its own p-well on its source (the body is s1 or s2). The four pair wells are placed
+  crosswise instead: G1's s1 beside G3's s1 in one row, and G3's s2 beside G1's s2 in the next.
+- The isolated p-wells (M1/M1B on s1, M2/M2B on s2, the triode on sm) are deep n-well pockets
+  with an n-well ring on vdd, tapped on both sides. Each device in them has its own p-tap ring,
+  which ties the well to its net. The cascodes and the follower have their own n-wells, tied to
+  their sources by the same ring.
+- Within each cell, the eight tail units of a side share one source node, and so do the eight
+  load units, as in the schematic (m = mult = 8). T1 and T2 alternate over two rows in mirrored
+  order, and so do L1 and L2.
+- G4, the master and G2 are the same k = 1 block in the same orientation, with the master in the
+  middle. G4 carries the output's CM Miller caps, and the master its own.
+- C1 and C2 are one array of 13 rows of 16 of the 1.25 pF unit (25 um). C2's 22 units sit at
+  point-symmetric places through C1, and C1's two orientations form a checkerboard, so each
+  unit's mirror is the other orientation. Each row ends in a dummy, and six spare places
+  (also point-symmetric) are dummies. A dummy is the unit's metal3 and metal4 plates on vss
+  without the MIM layer, because LVS counts a shorted MIM unit as a device.
+- Latch-up spacing: the degenerated NMOS units (10 um) and PMOS units (9 um) keep one finger's
+  width within 15 um of the tap in the channel above. The first draft, with 30 um and 27 um
+  fingers at k = 3 and 40 um pair fingers, failed Magic's LU.2 and LU.3 rules.
+
+The extraction (`make extracted`, merged as for the core) holds 34 nfet_01v8, 49 nfet_01v8_lvt
+and 69 pfet_01v8_lvt devices, the schematic's count once parallel devices are joined, 734 poly
+resistor segments and 4,371 parasitic capacitors (12.3 pF in all). The step bench at tt took
+about the same time as on lpf's schematic (gain 24.578, settle_us 43.70; `signoff sim` on
+809313b).
 
 ## gm_cell sizes (second phase)
 

@@ -166,3 +166,13 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 | The planted tuning-loop fault's note read 48.1 deg, and its patch applied only with an offset, after the level loop was resized | the patch's context and the loop's margins moved with tune_amp | the patch remade on the new cell; without XCC, pm_tune is 53.754 deg at ss_cold (stb_lpf at five corners on a copy with the patch) |
 | The trim's transient search reads fc 1.0 to 1.5% above the .ac check at the codes it picks, so it keeps the lower code (code 4 at ff: -3.61% by .ac, where code 5 gives +1.01%) | not found yet: the 10 kHz tone's fitted amplitude against A(DC) from the two DC levels reads high | open: the cutoff row holds with 7 points of margin, but the trim measurement and the .ac check should agree |
 
+
+## The filter drawn (R22)
+
+| what failed | cause | fix |
+|---|---|---|
+| lpf's first LVS: 104 nfet_01v8 and 139 pfet_01v8_lvt against 34 and 69 (parallel ones joined), 204 poly resistors against 64 | each drawn tail and load unit had its own source node, while the schematic's eight units a side share one (m = mult = 8), so the units were not parallel | the units of a side share a source net (mosdeg's snet), strapped in the channel below the row |
+| lpf's second LVS: vcm lacked the sense pairs' ten gates | gm_parts prefixed every net not in a cell's port map, and vcm is not mapped, so each cell had its own vcm | vcm passes through unprefixed like vdd and vss |
+| Magic DRC, first draft: LU.2, LU.2.1 and LU.3 (N- and P-diffusion more than 15 um from a tap) at G1/G3 | the k = 3 units were single fingers 30 and 27 um tall, and the pair fingers 40 um, with taps only in the channel above or in the device's own ring | k = 3 units as three fingers of the k = 1 unit (10 and 9 um), pair fingers 20 um |
+| Magic DRC, first draft: N-tap not enclosed by n-well (diff/tap.10), n-well width and spacing, metal3 spacing | the channel's n-tap ran past the end of the n-well row under it; a guarded PMOS's ring stub and source stub 0.57 um apart landed on one track, so their via pads touched | the n-tap ends with the n-well row under it; a ring whose body is the source joins it on metal1 in place of a second stub |
+| Magic DRC, first draft: nwell.4 (n-well without a metal-connected tap) at one pair well, the other nine passing | not traced: the ring's tap was on its left side only | each pocket's ring is tapped on both sides; DRC 0 since |
