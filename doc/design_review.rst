@@ -182,9 +182,16 @@ Findings
    * - R22
      - the filter, the largest block, is a schematic, and its matching sets H(0), Q and the corner
      - serious
-     - lpf drawn whole by layout/lpf.tcl
-     - signoff/lpf.toml with the locked cutoff row
-     - open: the next issue (signoff/pending, lpf)
+     - lpf drawn whole by layout/lpf.tcl: G1 and G3 interleaved unit by unit, G4, the master and
+       G2 in one orientation with the master in the middle, C1 and C2 in one array on a common
+       centroid with dummies (doc/design.md, lpf and gm_cell); every chain row runs on its
+       merged extraction
+     - signoff/lpf.toml (DRC, LVS, the locked cutoff row through the trim bench on the drawn
+       filter); the loop transients, lpf_overload, lpf_h0 and lpf_noise on the drawn filter
+       (section "The drawn filter" below)
+     - met: DRC 0, LVS matched, cutoff 0.87 to 1.82% over the five corners on the drawn filter,
+       five measurements (``signoff run signoff/lpf.toml`` on 809313b and in the CI run of
+       9af746c, SIGNOFF PASS on both)
    * - R23
      - faults in lpf's schematic stop reaching the chain once lpf is drawn
      - moderate
@@ -195,9 +202,11 @@ Findings
    * - R24
      - LVS of a drawn lpf would fail on gm_cell's and tune_amp's ideal wire-load capacitors
      - serious
-     - move their estimates to cells/wires/ with lpf's when lpf is drawn
-     - lpf's LVS
-     - open with R22
+     - the estimates of gm_cell, tune_amp and lpf are in cells/wires/ and reach only the
+       simulation copies in build/sim/; lpf.toml and bridge_afe.toml read both cells from
+       cells/, so stb_lpf runs them without the 5 to 30 fF estimates
+     - lpf's LVS in signoff/lpf.toml and signoff/bridge_afe.toml
+     - met: LVS matched (``signoff run signoff/lpf.toml`` on 809313b)
    * - R25
      - a switched-capacitor R_v is an open circuit in every linear analysis
      - serious
@@ -215,7 +224,9 @@ Findings
      - serious
      - the merged extraction of R21, which a drawn lpf takes too
      - CI's summed time in the README
-     - open: the three drawn blocks are merged, and the sum is still over (R21)
+     - met: 8,339 s summed and 23.5 minutes of wall time with the filter drawn (CI run of
+       9af746c, 8 cores, five configurations), against 10,000 s and 30 minutes; the filter's
+       extraction is merged as the core's (34, 49 and 69 MOS groups, 734 resistor segments)
    * - R28
      - a wrong count on iv or on a G1/G3 tail is trimmed out or reaches only the step bench
      - moderate
@@ -496,6 +507,93 @@ leaves the amplifier's own offset unchopped at the output, about 26 times the OT
 turns both phases off, the amplifier's inputs float for 50 us, and at ss_cold the output falls
 3.2% before the restart and is back within 1% 39 us after it.
 
+The drawn filter
+----------------
+
+The runs below are ``signoff sim`` on 809313b, where every chain bench takes lpf's merged
+extraction (layout/lpf.tcl, ``make extracted``) with bias_dac as a schematic. The schematic
+figures beside them are the same decks on lpf's schematic (gm_cell and tune_amp from cells/,
+without wire estimates), run the same day.
+
+Loops. stb_lpf breaks the loops on the schematic cells, because a loop cannot be broken inside
+the flat extraction. benches/lpf_loops.sp (``make lpf_loops``) steps each loop from lpf-level nets
+only: a 5 mV differential step at the input for the biquad, a common-mode current step into both
+sides of node 1, the output or the master's outputs (read at cm1, cm2, cmm, whose response is
+T/(1+T) of the loop that stb_lpf breaks), a differential 4 nA step of the master's reference
+current for the tuning loop (read at vtune), and a 5 mV step of vcm for the level loop (read at
+vm). At tt on the schematic the deck's overshoot and settling equal the step response of
+T/(1+T) computed from stb_lpf's loop gain within 0.1 point for cm2, cmm, tune and level (cm1 read
+9.9% against 7.1%, not traced), and halving or reversing each step moved the overshoot by at most
+1.3% of itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - loop
+     - overshoot, schematic: ff_hot / ss_cold (%)
+     - overshoot, drawn: ff_hot / ss_cold (%)
+     - second-order estimate, drawn: ff_hot / ss_cold (deg)
+     - stb_lpf margin, schematic: ff_hot / ss_cold (deg)
+   * - biquad (ideal Q = 0.707: 4.32%)
+     - 4.36 / 3.85
+     - 4.54 / 4.01 (Q 0.713 / 0.699)
+     - 65.2 / 66.0
+     - (no loop gain)
+   * - node 1 common mode (cm1)
+     - 12.23 / 7.45
+     - 13.19 / 8.10
+     - 55.1 / 60.8
+     - 64.5 / 69.4
+   * - output common mode (cm2)
+     - 13.69 / 6.21
+     - 14.39 / 6.82
+     - 53.8 / 62.3
+     - 69.5 / 79.6
+   * - master common mode (cmm)
+     - 8.83 / 5.23
+     - 8.94 / 5.17
+     - 59.8 / 64.4
+     - 62.6 / 69.3
+   * - tuning (vtune)
+     - 0.00 / 0.95
+     - 0.00 / 2.42
+     - at least 76.3 / 68.3
+     - 85.3 / 70.6
+   * - level (vm)
+     - 0.00 / 0.00
+     - 0.00 / 0.00
+     - at least 76.3 / at least 76.3
+     - 77.8 / 79.5
+
+The common-mode responses are a slow tail rather than a ring (the dip after the peak is under
+0.12% everywhere), so the second-order relation reads their margins 3 to 16 deg below stb_lpf's
+on the schematic, and it is no margin figure for them. What the table shows is that the drawn
+filter's overshoots are within one point of the schematic's in every loop, so its margins are
+close to stb_lpf's but not measured. The tuning loop, which is close to second order (its
+estimate on the schematic at ss_cold, 71.0 deg, agrees with stb_lpf's 70.6), moves most:
+2.42% at ss_cold against 0.95%, about 68 deg.
+
+Block runs on the drawn filter (lpf with bias_dac):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - run
+     - drawn
+     - schematic
+   * - lpf_overload at five corners (R2, against 0.4%)
+     - 1.65% (ff_cold), 1.18 (tt), 0.21 (ss_hot), 0.21 (ff_hot), -0.47 (ss_cold): still unmet, on
+       signoff/pending
+     - 1.35% (ff_cold), 0.98 (tt), -1.05 (ss_cold)
+   * - lpf_h0 (R7), worst error of H(0) at N = 0, 16, 31
+     - 0.265% at ss_hot, 0.081% at ff_cold
+     - 0.276% at ss_hot
+   * - lpf_noise (R8), referred to the bridge
+     - 7.06 nV/rtHz at tt, 7.90 at ss_hot
+     - 6.90 at tt, 7.72 at ss_hot
+
 The model, the logic and the planted faults
 -------------------------------------------
 
@@ -569,8 +667,9 @@ Planted faults, each a patch in tests/faults that signoff applies to a copy:
        CI) and which patches lpf, a block that the next phase draws (design review R23, R28)
    * - tune_amp_no_cc (circuit 2)
      - tune_amp's integrating capacitor left out of the netlist
-     - stb_lpf at ss_cold: pm_tune 48.1 deg against 60 (row pm_lpf); half the capacitor gave 60.2
-       and was not used
+     - stb_lpf at ss_cold: pm_tune 53.3 deg against 60 (row pm_lpf; CI run of 9af746c, stb_lpf
+       on the schematic cells without wire estimates); half the capacitor gave 60.2 and was not
+       used
    * - logic_one_flop_sync
      - afe_ctrl's synchroniser cut to one flop
      - logic bench: 10,198 failures (row logic_bench)

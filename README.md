@@ -24,64 +24,68 @@ offset trim: chopping keeps the residual input offset under 50 uV.
 ## Results
 
 The figures below are read from the run of `bash .ci/run` with CI=true on a clean clone of
-commit 261f93a (2026-12-24, 08:32 to 09:11, with an empty HOME, the clone beside the project so
-that signoff's lock check ran). It ended SIGNOFF PASS on all four configurations: bridge_afe
-(lock, 24 of 24 rows, the three planted faults caught) and chop_in, ota_fc and rfb (lock, DRC,
-LVS, extraction, their row; rfb's run caught the layout fault). The same command on a clean clone of f7b0db9 (gm_cell's and bias_dac's units as
-m = mult instances; 15:18:46 to 15:36:23, empty HOME, beside the project) ended SIGNOFF PASS on
-all four configurations again, with 127 tests passed, the same figures in every row but the
-four marked "CI of f7b0db9" (new mismatch draws and the model's chopped run), and 6,535 s
-summed. On a clean clone of 6f4a315 (afe_ctrl in the step and power-up benches through
-d_cosim; 17:15:28 to 17:34:56, empty HOME, beside the project) it ended SIGNOFF PASS on all
-four configurations, bridge_afe with 28 of 28 rows (the four afe_ctrl rows new), 132 tests
-passed, and 6,984 s summed; the rows marked "CI of 6f4a315" are from that run, and every other
-figure is the same as in the runs before. signoff/pending holds the drawn filter, the
-design-review finding R2 and the command benches' init. Offset and ripple are signoff's statistic over the samples (mean +- 3 sigma, mean + 3 sigma).
-Chain rows run on the extracted chop_in, ota_fc and rfb, with parallel fingers merged
-(layout/extract.tcl), and the other blocks as schematics ("layout"); lpf-only rows are
-schematic; the model's rows run the real-number model against the chain at the same corner.
+commit 9af746c (2026-12-24, 22:24 to 22:47, with an empty HOME, the clone beside the project so
+that signoff's lock check ran), the first with the filter drawn. It ended SIGNOFF PASS on all
+five configurations: bridge_afe (lock, 28 of 28 rows, the three planted faults caught), lpf
+(lock, DRC, LVS, extraction and the cutoff row on the drawn filter), and chop_in, ota_fc and rfb
+(lock, DRC, LVS, extraction, their row; rfb's run caught the layout fault); 132 tests passed.
+signoff/pending holds the design-review finding R2, the command benches' init, and the three
+parts not drawn yet (chop_out, bias_dac and the macro's top level). Offset and ripple are
+signoff's statistic over the samples (mean +- 3 sigma, mean + 3 sigma). "layout" means the chain
+ran on the extracted chop_in, ota_fc, rfb and lpf, with parallel fingers merged
+(layout/extract.tcl), and bias_dac and chop_out as schematics; stb_lpf and pm_level break the
+filter's loops on the schematics of gm_cell and tune_amp ("schematic"); the model's rows run the
+real-number model against the chain at the same corner.
 
 | row | limit | worst | where | range over corners | source | status |
 |---|---|---|---|---|---|---|
-| gain from the bridge (V/V) | 23.765 to 25.235 | 24.523 | ff_hot | 24.523 to 24.578 | layout | met |
+| gain from the bridge (V/V) | 23.765 to 25.235 | 24.516 | ss_cold | 24.516 to 24.578 | layout | met |
 | input noise at 1 kHz, chopped estimate (nV/rtHz) | <= 30 | 25.07 | ss_hot | 17.22 to 25.07 | layout | met (tt 20.80, stretch 22 met) |
-| own: the chain's input noise, amplifier and filter (nV/rtHz) | <= 30 | 26.23 | ss_hot | 18.26 to 26.23 | layout | met |
-| own: filter noise referred to the bridge (nV/rtHz) | <= 10 | 7.72 | ss_hot | 6.90 (tt) | schematic | met |
-| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | 26.09 | ss_hot | -21.88 to 26.09 (CI of f7b0db9) | layout | met |
-| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 0.743 | ff_hot | worst of five corners (CI of f7b0db9) | layout | met |
+| own: the chain's input noise, amplifier and filter (nV/rtHz) | <= 30 | 26.28 | ss_hot | 18.31 to 26.28 | layout | met |
+| own: filter noise referred to the bridge (nV/rtHz) | <= 10 | 7.90 | ss_hot | 7.06 (tt) | layout | met |
+| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | 25.91 | tt | -21.85 to 25.91 | layout | met |
+| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 0.792 | ff_cold | 0.458 to 0.792 | layout | met |
 | OTA differential loop phase margin (deg) | >= 60 | 65.6 | ff_cold | 65.6 to 75.1 | layout | met |
 | OTA common-mode loop phase margin (deg) | >= 60 | 63.8 | ff_cold | 63.8 to 71.7 | layout | met |
-| supply current at tt, bridge excluded, code 31 (uA) | <= 800 | 527.3 | tt | 389.2 to 699.6 over corners (CI of 6f4a315) | layout | met |
-| step settles within 5% of 24.5 x step, every corner (us) | <= 200 | 48.4 | ss_cold | 34.8 to 48.4 (CI of 6f4a315) | layout | met (tt 40.5) |
-| filter loops' worst phase margin (deg) | >= 60 | 62.8 | ff_hot | 62.8 to 69.4 | schematic | met |
-| own: tune_amp's Vref level loop phase margin (deg) | >= 60 | 76.5 | ss_hot | 76.5 to 79.4 | schematic | met |
-| common-mode error after power-up from zero, then code 31 loaded (mV) | <= 50 | 1.91 | ff_hot | 1.07 to 1.91 (CI of 6f4a315) | layout | met |
-| own: tuning-loop error after power-up, code 31 (mV) | <= 10 | 1.26 | ss_cold | 0.19 to 1.26 (CI of 6f4a315) | layout | met |
+| supply current at tt, bridge excluded, code 31 (uA) | <= 800 | 526.4 | tt | | layout | met |
+| step settles within 5% of 24.5 x step, every corner (us) | <= 200 | 52.1 | ss_cold | 37.8 to 52.1 | layout | met (tt 43.7) |
+| filter loops' worst phase margin (deg) | >= 60 | 62.6 | ff_hot | 62.6 to 69.3 | schematic | met |
+| own: tune_amp's Vref level loop phase margin (deg) | >= 60 | 76.5 | ss_hot | 76.5 to 79.5 | schematic | met |
+| common-mode error after power-up from zero, then code 31 loaded (mV) | <= 50 | 1.91 | ff_hot | 1.07 to 1.91 | layout | met |
+| own: tuning-loop error after power-up, code 31 (mV) | <= 10 | 1.29 | ss_cold | 0.29 to 1.29 | layout | met |
 | own: OTA DC gain loaded by rfb (dB) | >= 86 | 89.5 | ss_hot | 89.5 to 103.3 | layout | met |
-| cutoff error after the trim (%), trim measurements | <= 10, <= 6 | 2.70, 5 | ss_hot, ss_cold | 1.19 to 2.70 | schematic | met |
-| model against the chain on DC gain (%) | <= 1.5 | 0.0455 | ss_cold | 0.0213 to 0.0455 (CI of f7b0db9) | model | met |
-| THD, 2.5 kHz, 16 mV pp, on the model (dBc) | <= -50 (stretch) | -59.28 | ss_cold | -69.26 (tt) to -59.28 (CI of f7b0db9) | model | met |
+| cutoff error after the trim (%), trim measurements | <= 10, <= 6 | 1.82, 5 | ss_hot, ss_cold | 0.87 to 1.82 | layout | met |
+| model against the chain on DC gain (%) | <= 1.5 | 0.0225 | ss_cold | 0.0062 to 0.0225 | model | met |
+| THD, 2.5 kHz, 16 mV pp, on the model (dBc) | <= -50 (stretch) | -59.33 | ss_hot | -67.26 (tt) to -59.33 | model | met |
 | afe_ctrl bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | three seeds, 4000 loads each, around the model | logic | met |
 | afe_ctrl flow: violations; setup / hold slack, 5% derate (ns) | 0; >= 0 | 0; 2497.5 / 0.16 | slow / fast Liberty | | flow | met |
-| own: afe_ctrl in the chain, word at the pins after a load (step; power-up) | 15; 63 | 15; 63 | every corner | 15; 63 (CI of 6f4a315) | layout | met |
-| own: cfg_load to the trim pin (clk periods); trim pin after the rising clk (ns) | 2 to 3; <= 50 | 2.19; 2.7 | ss_hot, ss_cold | 2.19; 2.5 to 2.7 (CI of 6f4a315) | layout | met |
+| own: afe_ctrl in the chain, word at the pins after a load (step; power-up) | 15; 63 | 15; 63 | every corner | 15; 63 | layout | met |
+| own: cfg_load to the trim pin (clk periods); trim pin after the rising clk (ns) | 2 to 3; <= 50 | 2.19; 2.7 | ss_hot, ss_cold | 2.19; 2.5 to 2.7 | layout | met |
+
+With the filter drawn, the figures moved from the CI run of 6f4a315 (filter as a schematic) as
+follows: the step's settling time by up to +3.7 us (ss_cold 52.1 against 48.4), the filter
+noise from 7.72 to 7.90 nV/rtHz at ss_hot, the ripple's worst from 0.743 to 0.792 mV (new
+mismatch draws), the cutoff's worst from 2.70 to 1.82%, and pm_lpf's worst from 62.8 to 62.6
+deg, which now runs the cells without their wire estimates (doc/design_review.rst, R24).
 
 Beside these, the blocks' own configurations in the same CI run: chop_in noise 17.23 to 25.07
-nV/rtHz, ota_fc pm_dm 72.6 to 81.5 deg, rfb gain 24.740 to 24.818, each SIGNOFF PASS with DRC 0
-and LVS matched; rfb's run caught the layout fault.
+nV/rtHz, ota_fc pm_dm 72.6 to 81.5 deg, rfb gain 24.740 to 24.818, lpf cutoff 0.87 to 1.82%
+(five trim measurements at every corner), each SIGNOFF PASS with DRC 0 and LVS matched; rfb's
+run caught the layout fault.
 
-## The drawn core
+## The drawn blocks
 
-chop_in, ota_fc and rfb are drawn by one Magic script each (layout/CELL.tcl) on the kit's
+chop_in, ota_fc, rfb and lpf are drawn by one Magic script each (layout/CELL.tcl) on the kit's
 device generators, and every chain row above runs on their extracted netlists (capacitance
-only); the other blocks are schematics. Each has a configuration of its own with one locked row
-on that block, DRC in KLayout's deck and Magic's full rules, and LVS with Netgen.
+only); bias_dac and chop_out are schematics. Each has a configuration of its own with one locked
+row on that block, DRC in KLayout's deck and Magic's full rules, and LVS with Netgen.
 
-| block | matching | area (um^2, CELL.area_um2 in the CI run of 261f93a) | own row | figure (the same run) |
+| block | matching | area (um^2, CELL.area_um2 in the CI run of 9af746c) | own row | figure (the same run) |
 |---|---|---|---|---|
 | chop_in | four transmission gates wired as mirror images about the centre line, phase logic beside them | 7,161 | noise.vn_nv <= 30 nV/rtHz | 17.23 to 25.07 |
 | ota_fc | input pair six instances a side, ABABAB over BABABA with dummies; CMFB pair interleaved; unit sinks and resistors as arrays | 60,846 | stb.pm_dm_deg >= 60 | 72.6 to 81.5 (65.6 to 75.1 with rfb drawn too, in the chain's configuration) |
 | rfb | 66 units and two dummies in one row, p and n interleaved, Rin's units spread through Rf's, Cf beside the Rf end | 9,022 | dc_gain.gain 23.765 to 25.235 | 24.740 to 24.818 |
+| lpf | G1 and G3 unit by unit interleaved (their pair wells crosswise); G4, the master and G2 in one orientation, master in the middle; C1 and C2 one array of the 1.25 pF unit on a common centroid with dummies; CM Miller caps beside their cells | 1,249,200 (2,175 x 574 um) | trim.fc_err_pct <= 10% | 0.87 to 1.82 |
 
 The planted layout fault (tests/faults/rfb_vg_in_track.patch: one side's virtual ground and input
 on one track, which shorts Rin) fails rfb's LVS, which passes without it. The plots are drawn from the GDS by
@@ -91,45 +95,54 @@ doc/plots/plot_layout.py (`make layout-plots`):
 
 ![ota_fc](doc/plots/layout_ota_fc.png)
 
+lpf, left to right: the C1/C2 array, G1 with G3, G4, the master, G2, tune_amp:
+
+![lpf](doc/plots/layout_lpf.png)
+
 The step response at tt (doc/plots/step_tt.png, drawn by doc/plots/plot_datasheet.py from the
-step record of the CI run of 261f93a; the datasheet's other plots come from the same script):
+step record of the CI run of 9af746c; the datasheet's other plots come from the same script):
 
 ![step at tt](doc/plots/step_tt.png)
 
 ## CI time
 
-The CI run of cfa4336 took 16.0 minutes (18:13:19 to 18:29:15) on the 8-core machine with
-nothing else running: bridge_afe's `signoff run` with its rows 784 s and its planted faults
-74 s, then the three block configurations. It ended SIGNOFF PASS on all four configurations
-with every figure the same as in the run of 6f4a315. The table sums each simulation run's time from its
-deck (or its command) to its last file, over its corners and samples, as doc/ci_time.py reads
-them from that run's folders (one ngspice thread a run, up to eight at once, so a run's time
-includes any wait for a free core):
+The CI run of 9af746c took 23.5 minutes (22:24:10 to 22:47:41) on the 8-core machine with
+nothing else running: bridge_afe's `signoff run` with its rows 1,069 s and its planted faults
+163 s, then the four block configurations. It ended SIGNOFF PASS on all five configurations.
+The table sums each simulation run's time from its deck (or its command) to its last file, over
+its corners and samples, as doc/ci_time.py reads them from that run's folders (one ngspice thread
+a run, up to eight at once, so a run's time includes any wait for a free core):
 
 | configuration: bench | runs | seconds |
 |---|---|---|
-| bridge_afe: offset | 60 | 1,751 |
-| bridge_afe: ripple | 40 | 1,547 |
-| bridge_afe: step | 5 | 769 |
-| bridge_afe: powerup | 5 | 539 |
-| bridge_afe: model | 5 | 492 |
-| bridge_afe: trim | 5 | 216 |
-| chop_in: noise | 5 | 146 |
-| bridge_afe: fault bias_dac_ota_units (noise) | 5 | 111 |
-| bridge_afe: noise | 5 | 94 |
-| bridge_afe: flow | 1 | 78 |
-| bridge_afe: logic | 1 | 50 |
-| bridge_afe: fault logic_one_flop_sync (logic) | 1 | 43 |
-| rfb: dc_gain | 5 | 31 |
-| bridge_afe: stb_lpf | 5 | 29 |
-| bridge_afe: fault tune_amp_no_cc (stb_lpf) | 5 | 24 |
-| bridge_afe: ota_ol | 5 | 22 |
-| bridge_afe: stb | 5 | 10 |
-| ota_fc: stb | 5 | 8 |
+| bridge_afe: offset | 60 | 2,423 |
+| bridge_afe: ripple | 40 | 2,011 |
+| bridge_afe: step | 5 | 1,244 |
+| bridge_afe: powerup | 5 | 673 |
+| bridge_afe: model | 5 | 594 |
+| bridge_afe: trim | 5 | 341 |
+| lpf: trim | 5 | 303 |
+| bridge_afe: noise | 5 | 231 |
+| bridge_afe: fault bias_dac_ota_units (noise) | 5 | 226 |
+| chop_in: noise | 5 | 93 |
+| bridge_afe: flow | 1 | 58 |
+| bridge_afe: fault logic_one_flop_sync (logic) | 1 | 31 |
+| bridge_afe: logic | 1 | 29 |
+| bridge_afe: stb_lpf | 5 | 19 |
+| bridge_afe: fault tune_amp_no_cc (stb_lpf) | 5 | 17 |
+| rfb: dc_gain | 5 | 16 |
+| bridge_afe: ota_ol | 5 | 15 |
+| bridge_afe: stb | 5 | 8 |
+| ota_fc: stb | 5 | 6 |
 | bridge_afe: lpf_noise | 2 | 3 |
-| all | 170 | 5,965 |
+| all | 175 | 8,339 |
 
-Earlier runs of the same command: 6,984 s and 19.5 minutes (6f4a315, the same circuits and
+The sum is 2,374 s above the CI run of cfa4336 (5,965 s, 16.0 minutes, the filter a
+schematic). The largest rises are the chain transients (offset +672 s, ripple +464, step +475),
+which now simulate the extracted filter with its 734 resistor segments and 4,371 parasitic
+capacitors, and lpf.toml's trim (303 s) is new. Two runs of the same circuits have differed by
+about a quarter (below).
+Earlier runs of the same command: 5,965 s and 16.0 minutes (cfa4336, the filter a schematic), 6,984 s and 19.5 minutes (6f4a315, the same circuits and
 benches but for the read-back node), 6,535 s and 17.6 minutes (f7b0db9, before afe_ctrl ran in
 the step and power-up benches, whose runs then grew from 671 to 895 s and from 598 to 654 s: 15
 us more of step run for the load, and d_cosim's events), 13,494 s summed and 38.5 minutes (261f93a), 10,261 s and
@@ -138,8 +151,7 @@ one run to the next), about 21,700 s (522b1f5). The merged extraction halved the
 transients, KLU took 10 to 45% off the offset and ripple runs, and the chain-gain fault's five
 step runs became five noise runs; f7b0db9 writes the schematic blocks' equal units as one
 instance each (m = mult), which took a fifth off a chain run alone (doc/design.md, Simulation
-cost). The filter, when drawn, adds its own configuration and its extracted netlist to this
-sum.
+cost).
 
 ## The two commands
 
@@ -150,7 +162,7 @@ sum.
   on 00c0835, with afe_ctrl through d_cosim, the same and ctrl_word 15, in 7.0 minutes with a CI
   run going on beside it.
 - `make test` passes the tests: it sets up a Python venv (numpy, scipy, pytest), runs the
-  known-answer tests with pytest, draws the three drawn blocks (`make layout`, Magic scripts into
+  known-answer tests with pytest, draws the four drawn blocks (`make layout`, Magic scripts into
   build/gds) and extracts them with parallel fingers merged (`make extracted`), compiles afe_ctrl
   for the chain benches' d_cosim (`make cosim`), then runs `signoff run` on each configuration in signoff/. This is what CI
   (`.ci/run`) runs; CI then prints signoff/pending.
@@ -158,7 +170,7 @@ sum.
 Both set up what they need themselves. The machine needs ngspice, Magic (with the kit's
 sky130A set-up under $PDK_ROOT), Icarus Verilog (CI installs it if missing), OpenROAD with its
 flow scripts at $FLOW_HOME, Yosys, and `signoff`. Longer runs for the design review are make
-targets (`overload`, `lpf_h0`, `lpf_noise`, `clockstop`, `crossings`, `blocks`, `multisine`,
+targets (`overload`, `lpf_h0`, `lpf_noise`, `lpf_loops`, `clockstop`, `crossings`, `blocks`, `multisine`,
 `longnoise`), recorded in
 doc/design_review.rst.
 
@@ -197,8 +209,8 @@ chop_en:
 
 | folder | what |
 |---|---|
-| cells/ | one subcircuit a file: leaves chop_in, ota_fc, rfb, chop_out, gm_cell, tune_amp, bias_dac; parents lpf and bridge_afe; cells/wires/ holds the estimated wire loads of the drawn blocks, for their schematics run in other blocks' configurations |
-| layout/ | one Magic script a drawn block (chop_in, ota_fc, rfb) on the kit's device generators, and extract.tcl, which extracts a drawn block with parallel fingers merged for the chain's benches |
+| cells/ | one subcircuit a file: blocks chop_in, ota_fc, rfb, chop_out, lpf (over gm_cell and tune_amp), bias_dac, and the top level bridge_afe; cells/wires/ holds the estimated wire loads of the drawn blocks and of gm_cell and tune_amp, for their schematics run as schematics |
+| layout/ | one Magic script a drawn block (chop_in, ota_fc, rfb, lpf) on the kit's device generators, and extract.tcl, which extracts a drawn block with parallel fingers merged for the chain's benches |
 | benches/ | ngspice decks of the sign-off benches and of the design-review runs; fixtures shared by them; ctrl_word.inc and afe_ctrl_cosim.sv run afe_ctrl inside the step and power-up decks through d_cosim and Icarus (`make cosim` compiles it) |
 | rtl/ | afe_ctrl.sv, the control logic |
 | tb/ | afe_ctrl's self-checking bench around the real-number model and its reset test in Icarus, and run_logic.py (the logic bench) |
@@ -207,6 +219,6 @@ chop_en:
 | trim/ | the production trim: measure.py (r(N) = A(10 kHz)/A(DC) from one transient), search.py (binary search, at most six measurements), run.py (the trim bench) |
 | afe/ | measurement code shared by the trim and the benches' post scripts |
 | tests/ | pytest known-answer tests; tests/cases/ holds the inputs they write |
-| signoff/ | the configurations (bridge_afe, and one a drawn block), the copies of the locked limits, and pending |
+| signoff/ | the configurations (bridge_afe, and one a drawn block), the copies of the locked limits (chop_out's and the macro's have no configuration yet), and pending |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | doc/ | design_review.rst (the findings and the runs that answer them), design.md (notes on each block), failures.md, plots/ with their scripts |

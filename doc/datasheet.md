@@ -43,36 +43,40 @@ slow corners at 1.62 V with resistors and capacitors high, fast at 1.98 V with t
 
 ## Results
 
-All figures: the CI run of commit 261f93a (`bash .ci/run` with CI=true on a clean clone,
-2026-12-24, SIGNOFF PASS on all four configurations), worst over the five corners, except the
-four marked "CI of f7b0db9", from the same command on f7b0db9, and the rows marked "CI of
-6f4a315" (afe_ctrl in the step and power-up benches, which load a word; power-up at code 31),
-whose other figures are the same; "layout"
-means the chain ran on the extracted chop_in, ota_fc and rfb with the other blocks as
-schematics; "model" the real-number model against the chain at the same corner; "logic" and
+All figures: the CI run of commit 9af746c (`bash .ci/run` with CI=true on a clean clone,
+2026-12-24, SIGNOFF PASS on all five configurations), worst over the five corners. "layout"
+means the chain ran on the extracted chop_in, ota_fc, rfb and lpf with bias_dac and chop_out as
+schematics; "schematic" that the bench breaks the filter's loops on the schematics of gm_cell
+and tune_amp; "model" the real-number model against the chain at the same corner; "logic" and
 "flow" afe_ctrl's own benches.
 
 | figure | limit | result | source |
 |---|---|---|---|
-| gain from the bridge (V/V) | 24.5 +- 3% | 24.523 to 24.578 | layout |
+| gain from the bridge (V/V) | 24.5 +- 3% | 24.516 to 24.578 | layout |
 | input noise at 1 kHz, chopped estimate (nV/rtHz) | <= 30 (stretch 22 at tt) | 25.07 worst (ss_hot), 20.80 at tt | layout |
-| the chain's input noise, amplifier and filter (nV/rtHz) | <= 30 | 26.23 worst (ss_hot) | layout |
-| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | -21.88 to 26.09 (CI of f7b0db9) | layout |
-| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 0.743 worst (ff_hot; CI of f7b0db9) | layout |
+| the chain's input noise, amplifier and filter (nV/rtHz) | <= 30 | 26.28 worst (ss_hot) | layout |
+| filter noise referred to the bridge (nV/rtHz) | <= 10 | 7.90 worst (ss_hot), 7.06 at tt | layout |
+| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | -21.85 to 25.91 | layout |
+| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 0.792 worst (ff_cold) | layout |
 | OTA phase margin, differential / common mode (deg) | >= 60 | 65.6 / 63.8 worst (ff_cold) | layout |
-| supply current at tt, bridge excluded, code 31 (uA) | <= 800 | 527.3 (389.2 to 699.6 over corners; CI of 6f4a315) | layout |
-| step settling to 5% (us) | <= 200 | 34.8 to 48.4 (tt 40.5; CI of 6f4a315) | layout |
-| cutoff after the trim at 27 C, over -40 and 105 C (%) | <= 10 | 2.70 worst (ss), 1.19 at ff, 2.16 at tt | schematic |
-| trim measurements | <= 6 | 5 | schematic |
-| filter loops' phase margin (deg) | >= 60 | 62.8 worst (ff_hot) | schematic |
+| supply current at tt, bridge excluded, code 31 (uA) | <= 800 | 526.4 | layout |
+| step settling to 5% (us) | <= 200 | 37.8 to 52.1 (tt 43.7) | layout |
+| cutoff after the trim at 27 C, over -40 and 105 C (%) | <= 10 | 1.82 worst (ss), 1.76 at ff, 0.87 at tt | layout |
+| trim measurements | <= 6 | 5 | layout |
+| filter loops' phase margin (deg) | >= 60 | 62.6 worst (ff_hot) | schematic |
 | Vref level loop phase margin (deg) | >= 60 | 76.5 worst (ss_hot) | schematic |
-| common-mode error after power-up, then code 31 loaded (mV) | <= 50 | 1.91 worst (CI of 6f4a315) | layout |
-| model against transistors on DC gain (%) | <= 1.5 | 0.0213 to 0.0455 (ss_cold; CI of f7b0db9) | model |
-| THD, 2.5 kHz, 16 mV pp at the input (dBc) | <= -50 (stretch) | -59.28 worst (ss_cold), -69.26 at tt (CI of f7b0db9) | model |
+| common-mode error after power-up, then code 31 loaded (mV) | <= 50 | 1.91 worst | layout |
+| model against transistors on DC gain (%) | <= 1.5 | 0.0062 to 0.0225 (ss_cold) | model |
+| THD, 2.5 kHz, 16 mV pp at the input (dBc) | <= -50 (stretch) | -59.33 worst (ss_hot), -67.26 at tt | model |
 | afe_ctrl bench failures, reset unknowns | 0, 0 | 0, 0 (three seeds, 4000 loads each) | logic |
 | afe_ctrl flow: violations, setup / hold slack (ns) | 0, >= 0 | 0, 2497.5 / 0.16 | flow |
-| afe_ctrl in the chain: word at the pins after a load, step / power-up | 15 / 63 | 15 / 63 at every corner (CI of 6f4a315) | layout |
-| afe_ctrl in the chain: cfg_load to the trim pin (clk periods), after the rising clk (ns) | 2 to 3, <= 50 | 2.19, 2.5 to 2.7 (CI of 6f4a315) | layout |
+| afe_ctrl in the chain: word at the pins after a load, step / power-up | 15 / 63 | 15 / 63 at every corner | layout |
+| afe_ctrl in the chain: cfg_load to the trim pin (clk periods), after the rising clk (ns) | 2 to 3, <= 50 | 2.19, 2.5 to 2.7 | layout |
+
+The drawn filter's loops are shown by a step into each loop on its extraction at ff_hot and
+ss_cold (benches/lpf_loops.sp, `signoff sim` on 809313b): overshoot 4.54% and 4.01% for the
+filter itself (4.32% for an ideal Q of 0.707), and within one point of the schematic's in each
+common-mode, tuning and level loop (doc/design_review.rst, The drawn filter).
 
 ## Trim procedure
 
@@ -86,9 +90,11 @@ rail, fails the trim. The code is then loaded through afe_ctrl (cfg_trim, cfg_lo
 runs the procedure on the transistor netlist; trim/measure.py and trim/search.py are the
 measurement and the search, with known-answer tests in tests/.
 
-Code to corner at tt, 27 C (lpf with bias_dac, schematic; the -3 dB point of each code's .ac
-magnitude in the model bench's run at tt in the CI run of 261f93a; the table is
-doc/plots/code_table_tt.md, generated with the plot):
+Code to corner at tt, 27 C (the drawn lpf with bias_dac; the -3 dB point of each code's .ac
+magnitude in the model bench's run at tt in the CI run of 9af746c; the table is
+doc/plots/code_table_tt.md, generated with the plot). The drawn filter's corner is 7.7 to 8.1% below
+the schematic's at every code (10.68 against 11.58 kHz at N = 16, CI run of 261f93a), so the
+trim picks a higher code (14 at tt against 11):
 
 ![code to corner](plots/code_corner_tt.png)
 
@@ -96,19 +102,22 @@ doc/plots/code_table_tt.md, generated with the plot):
 
 | block | area (um^2) | source |
 |---|---|---|
-| chop_in | 7,161 | drawn, CELL.area_um2 in the CI run of 261f93a |
+| chop_in | 7,161 | drawn, CELL.area_um2 in the CI run of 9af746c |
 | ota_fc | 60,846 | drawn, same run |
 | rfb | 9,022 | drawn, same run |
+| lpf (five gm_cells, tune_amp, the C1/C2 array) | 1,249,200 (2,175 x 574 um) | drawn, same run |
 | afe_ctrl | 4,900 (70 x 70 um die) | the stock OpenROAD flow's floorplan |
-| lpf, gm_cell, tune_amp, bias_dac, chop_out | not drawn | the filter's MIM capacitors alone are 143,492 um^2 of device area (from the schematic) |
+| bias_dac, chop_out | not drawn | |
 
-The core is not drawn whole: the drawn blocks take 77,029 um^2, and with the filter's
-capacitors the core is above 0.22 mm^2 before wiring and the undrawn transistors.
+The drawn blocks take 1,326,229 um^2. The top level, which places and wires them, is not drawn
+yet, so the macro's size is not known.
+
+![lpf](plots/layout_lpf.png)
 
 ## Plots
 
 Drawn by doc/plots/plot_datasheet.py (`make datasheet-plots`) from the records that the step,
-noise and model benches left at tt in the CI run of 261f93a.
+noise and model benches left at tt in the CI run of 9af746c.
 
 ![step at tt](plots/step_tt.png)
 

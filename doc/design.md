@@ -164,9 +164,15 @@ into lpf.tcl, and the next issue moves them into one file.
 
 The extraction (`make extracted`, merged as for the core) holds 34 nfet_01v8, 49 nfet_01v8_lvt
 and 69 pfet_01v8_lvt devices, the schematic's count once parallel devices are joined, 734 poly
-resistor segments and 4,371 parasitic capacitors (12.3 pF in all). The step bench at tt took
-about the same time as on lpf's schematic (gain 24.578, settle_us 43.70; `signoff sim` on
-809313b).
+resistor segments and 4,371 parasitic capacitors. Between the plates of C1 it adds 10.9 pF
+(about 60 fF a unit, metal4 over the bottom plate outside the MIM layer), and between those of
+C2 1.95 pF, on top of the kit model's own perimeter term, which may count part of the same
+fringe twice; n1p and vop carry 1.5 and 1.0 pF more to vss, most of it the long tracks. The
+drawn filter's corner is therefore 7.7 to 8.1% below the schematic's at every code (10.68
+against 11.58 kHz at N = 16 at tt, the model bench's .ac in the CI runs of 9af746c and 261f93a),
+Q reads 0.699 to 0.713 (lpf_loops), and the trim picks code 14 at tt where it picked 11. The
+trim takes the shift out whatever its share of real and double-counted fringe, and the code
+range still brackets 10 kHz at every corner (cutoff row, five measurements).
 
 ## gm_cell sizes (second phase)
 
