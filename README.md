@@ -160,7 +160,8 @@ cost).
   layouts, their extraction, the wire-load copies and afe_ctrl for d_cosim first: on a fresh clone with an empty HOME
   it printed gain 24.578 and settle_us 40.456 in 4.4 minutes (2026-12-24, commit 75dc166), and
   on 00c0835, with afe_ctrl through d_cosim, the same and ctrl_word 15, in 7.0 minutes with a CI
-  run going on beside it.
+  run going on beside it. On 6620696, with the filter drawn, it printed gain 24.578, settle_us
+  43.704 and ctrl_word 15 in 3.2 minutes (fresh clone, empty HOME).
 - `make test` passes the tests: it sets up a Python venv (numpy, scipy, pytest), runs the
   known-answer tests with pytest, draws the four drawn blocks (`make layout`, Magic scripts into
   build/gds) and extracts them with parallel fingers merged (`make extracted`), compiles afe_ctrl
