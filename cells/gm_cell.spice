@@ -20,16 +20,16 @@ XM2   vop   vin   x2   s2  sky130_fd_pr__nfet_01v8_lvt w={320*k} l=3 nf={16*k} a
 XM2B  x2    vin   s2   s2  sky130_fd_pr__nfet_01v8_lvt w={40*k} l=18 ad={11.6*k} as={11.6*k} pd={80*k+0.58} ps={80*k+0.58}
 
 * DEGENERATION
-* triode, about 280 kOhm / k at N = 16, in a p-well on the sources' common mode sm. m copies of
-* the one-wide device: a width of k moves its threshold by the narrow-width effect, and G3/G2 with
-* it by 8% over temperature (fc drift 17.7% against 12.8% at ff)
-XMR   s1    vg    s2   sm  sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={k}
+* triode, about 280 kOhm / k at N = 16, in a p-well on the sources' common mode sm. m = mult
+* copies of the one-wide device: a width of k moves its threshold by the narrow-width effect, and
+* G3/G2 with it by 8% over temperature (fc drift 17.7% against 12.8% at ff)
+XMR   s1    vg    s2   sm  sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m={k} mult={k}
 * linear midpoint of s1 and s2, 0.93 MOhm / k a half (a triode midpoint would compress G)
 XRPa  s1    sm    vss sky130_fd_pr__res_high_po w=0.35 l={1000/k}
 XRPb  sm    s2    vss sky130_fd_pr__res_high_po w=0.35 l={1000/k}
 * gate drive vg = v(sm) + Vsg: a PMOS-lvt follower in its own n-well, so G ignores the input CM
-* m copies, as the triode: its Vsg sets the triode's overdrive
-XMF   vss   sm    vg   vg  sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={k}
+* m = mult copies, as the triode: its Vsg sets the triode's overdrive
+XMF   vss   sm    vg   vg  sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={k} mult={k}
 * follower current from vtune (5:1 in W/L to the follower: vtune 0.93-1.63 V)
 XMI   vg    vtune vdd  vdd sky130_fd_pr__pfet_01v8_lvt w={16*k} l=8 ad={4.64*k} as={4.64*k} pd={32*k+0.58} ps={32*k+0.58}
 

@@ -1,12 +1,12 @@
 import os
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from afe import spice as ngspice  # noqa: E402
 from afe.wave import RecordError, read_wrdata, ripple_pp, window_mean  # noqa: E402
 from model import extract  # noqa: E402
 
@@ -147,21 +147,7 @@ quit
 
 
 def spice(name, text):
-    """Run one deck in SIGNOFF_DIR; returns its time in s. A failed run or any error line fails."""
-    folder = work()
-    # relative .includes (benches/, cells/) resolve from the project's root
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    sp, log = folder / f"{name}.sp", folder / f"{name}.log"
-    sp.write_text(text)
-    start = time.monotonic()
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=1500)
-    took = time.monotonic() - start
-    lines = log.read_text().splitlines()
-    bad = [x for x in lines if "error" in x.lower() or "aborted" in x.lower()]
-    if done.returncode != 0 or bad:
-        raise RecordError(f"{sp}: ngspice exit {done.returncode}: {bad[:3]}; see {log}")
+    took = ngspice.run(work(), name, text, timeout=1500)
     print(f"# ngspice {name}: {took:.1f} s", flush=True)
     return took
 

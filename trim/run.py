@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from afe import spice  # noqa: E402
 from afe.wave import RecordError, read_wrdata  # noqa: E402
 from trim import measure  # noqa: E402
 from trim.search import TrimError, search  # noqa: E402
@@ -67,19 +68,9 @@ quit
 
 def simulate(name, code, temp, analysis):
     work = Path(env("SIGNOFF_DIR"))
-    # relative .includes (cells/, benches/) resolve from the project's root, as in signoff's runs
-    (work / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     record = work / f"{name}.txt"
     record.unlink(missing_ok=True)
-    sp = work / f"{name}.sp"
-    sp.write_text(deck(code, temp, analysis, record.name))
-    log = work / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", sp.name], cwd=work, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=1200)
-    text = log.read_text()
-    if done.returncode != 0 or "simulation(s) aborted" in text.lower():
-        raise RecordError(f"{sp}: ngspice exit {done.returncode}; see {log}")
+    spice.run(work, name, deck(code, temp, analysis, record.name), timeout=1200)
     return record
 
 
