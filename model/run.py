@@ -13,7 +13,9 @@ from model import extract  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CODE = 16                   # the reset code: chain runs, G1's law and the model's runs
 V_DC = 5e-3                 # bridge signal of the chopped runs and of the model's step, V
-SWEEP = (-15.5e-3, 15.5e-3, 1e-3)   # bridge signal sweep, V (no point at 0 V: see NOTES)
+# bridge signal sweep, V: no point at 0 V, where gmin stepping once converged on a wrong
+# solution (doc/failures.md); 2 mV steps, as every point needs gmin stepping under signoff's init
+SWEEP = (-15e-3, 15e-3, 2e-3)
 FULL_SCALE = 10.5e-3          # the chain's gain is fitted within +-10 mV: the filter compresses past it
 T_CHOP = 60e-6              # each chopped run; the filter starts 0.9% off (unchopped op)
 WIN = (40e-6, 60e-6)        # four whole clock periods, where that start is within 0.04%

@@ -467,9 +467,19 @@ y = v(outp) - v(outn). The chopper sign is m = +1 in phase A (clk high, or chop_
 - Amplifier, in its own frame: va = A ((1 - s) m x + vos) + a3 (m x + vos)^3, with s only while
   chopping. Demodulated: vd = m va + A vres, so the signal returns to baseband and A vos becomes a
   200 kHz square wave that the filter turns into the ripple.
-- A and a3: the unchopped chain (dc_gain.sp's fixture and operating point), swept +-15.5 mV, odd
-  fit with the even terms fitted too. At tt A = 24.803 V/V and a3 = -0.51 V/V^3 (HD3 about -130 dBc
-  at full scale).
+- A and a3: the unchopped chain (dc_gain.sp's fixture and operating point), swept +-15 mV in
+  2 mV steps, odd fit with the even terms fitted too. At tt A = 24.803 V/V and a3 = -0.50 V/V^3
+  (HD3 about -130 dBc at full scale). Under signoff's init (ngbehavior=hsa) every point of the
+  sweep needs gmin stepping (Newton fails from the previous point even at 0.25 mV steps, not
+  traced), so the sweep has 16 points instead of 31: 82 s at tt against 119 s, with A and the
+  model's figures unchanged (a3 -0.5034 against -0.5041; `signoff sim` model at tt on 03676ef
+  and with the change, the machine shared with other runs).
+- trim/run.py and model/run.py run their decks through afe/spice.py, which runs ngspice in the
+  run folder under signoff's init and fails if that init is missing or a .spiceinit of the
+  folder's own would replace it. Before, each wrote its own .spiceinit, which dropped hsa, so
+  the kit's res_high_po counted its parasitic capacitors twice (doc/failures.md). On the drawn
+  filter the trim reads the same under both (code 14, fc_err_pct 0.8744 at tt), and the model at
+  tt reads chain_gain 24.587, gain_err_pct 0.0167 and thd_dbc -68.19.
 - s = 1 - A_chop/A, where A_chop is the mean of con - cop over four whole periods, 40 to 60 us,
   in two 60 us runs at +-5 mV: 0.83 % at tt. vos is phase A's mean less phase B's over 2A
   (1.3 uV), and vres is the two runs' mean over A (-2.1 uV). Both are systematic only at a corner.

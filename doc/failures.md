@@ -176,3 +176,9 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 | Magic DRC, first draft: LU.2, LU.2.1 and LU.3 (N- and P-diffusion more than 15 um from a tap) at G1/G3 | the k = 3 units were single fingers 30 and 27 um tall, and the pair fingers 40 um, with taps only in the channel above or in the device's own ring | k = 3 units as three fingers of the k = 1 unit (10 and 9 um), pair fingers 20 um |
 | Magic DRC, first draft: N-tap not enclosed by n-well (diff/tap.10), n-well width and spacing, metal3 spacing | the channel's n-tap ran past the end of the n-well row under it; a guarded PMOS's ring stub and source stub 0.57 um apart landed on one track, so their via pads touched | the n-tap ends with the n-well row under it; a ring whose body is the source joins it on metal1 in place of a second stub |
 | Magic DRC, first draft: nwell.4 (n-well without a metal-connected tap) at one pair well, the other nine passing | not traced: the ring's tap was on its left side only | each pocket's ring is tapped on both sides; DRC 0 since |
+
+## Review repairs (R30, R31)
+
+| what failed | cause | fix |
+|---|---|---|
+| Under signoff's init the model bench's DC sweep took 119 s at tt (18 s before); Newton failed from the previous point at every point, and a 0.25 mV step failed as often as a 1 mV one | not traced; only the init differs (ngbehavior=hsa), and the earlier session's KLU, itl2, rshunt and ideal stand-ins did not change it | the init kept (afe/spice.py refuses to run without it) and the sweep at 2 mV steps, 16 points: 82 s, the same A, a3 and model figures at tt |
