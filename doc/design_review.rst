@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before design work: the first review gave findings R1 to R8, a
 second reading of the first cut gave S1 to S4, and the second-phase plan (the chain's whole
 noise, the drawn core, CI time) gave R9 to R18, and the third-phase plan (margins, CI on two cores,
-the filter drawn) R19 to R28. S5 and S6 are two measurement errors found in
+the filter drawn) R19 to R28, and the fourth-phase plan (the review's repairs and the whole
+macro drawn) R29 to R39. S5 and S6 are two measurement errors found in
 the runs on the drawn core. Each finding below has its failing case, its
 severity, the fix or the reason for none, and the test or run that covers it, with its state.
 
@@ -235,6 +236,95 @@ Findings
        see it
      - noise at tt and ss_hot, model at tt, on a copy with the patch
      - met: see the planted-fault table
+   * - R29
+     - the chain's output offset (the filter's own, not chopped) is on no datasheet
+     - moderate
+     - none in the circuit (G1 and G3 chopped in the current domain would be a later mode); the
+       figure goes on the datasheet beside the residual offset, with the term that sets it in
+       doc/design.md
+     - benches/out_offset.sp at tt, ss_hot and ss_cold with the offset row's 12 mismatch draws
+       (section "The chain's output offset" below)
+     - R29_STATE
+   * - R30
+     - the trim and model command benches ran under their own .spiceinit, without signoff's
+       ngbehavior=hsa
+     - moderate
+     - one runner (afe/spice.py) for both, which runs ngspice under signoff's init and fails
+       without it; the model's DC sweep at 2 mV steps, because every point needs gmin stepping
+     - trim at tt on the drawn filter, model at tt; the cutoff, trim_steps, model_gain and thd
+       rows in CI
+     - met: trim at tt unchanged (code 14, 0.8744%), model at tt gain_err_pct 0.0167, thd -68.19
+       (``signoff sim`` on 03676ef); CI figures in the README
+   * - R31
+     - gm_cell's triode and follower were m = {k} without mult, so at k = 3 their mismatch was
+       that of one device
+     - minor
+     - mult = {k} on both; the drawn filter's merged extraction already gave each group its mult
+     - none with mismatch: the chain's mismatch runs take the extracted filter, whose merged
+       groups carry mult = M from layout/extract.tcl, and the benches that run gm_cell's
+       schematic (stb_lpf, the model's G1 alone) run without mismatch
+     - met: cells/gm_cell.spice (03676ef)
+   * - R32
+     - chop_out is a schematic
+     - serious
+     - layout/chop_out.tcl with signoff/chop_out.toml (the locked noise row)
+     - the next issues
+     - open: signoff/pending, chop_out
+   * - R33
+     - bias_dac is a schematic
+     - serious
+     - layout/bias_dac.tcl, listed drawn in signoff/lpf.toml
+     - the next issues
+     - open: signoff/pending, bias_dac
+   * - R34
+     - nothing joins the drawn blocks: no GDS or LEF of the macro
+     - serious
+     - layout/bridge_afe.tcl, its LEF, signoff/macro.toml (the locked gain row on the whole
+       macro)
+     - the next issues
+     - open: signoff/pending, macro
+   * - R35
+     - CI with the whole macro drawn must stay inside 10,000 s and 30 minutes
+     - serious
+     - each figure made once (R38)
+     - CI's summed time in the README
+     - open with R34; 8,339 s and 23.5 minutes with the filter drawn (CI run of 9af746c)
+   * - R36
+     - the whole macro's flat extraction would lose the inner names that the benches probe
+     - serious
+     - each placed leaf named as its schematic instance, every inner net labelled in the top
+       cell, and a test that the merged netlist holds every probed node
+     - with R34
+     - open with R34. lpf's own probed nets (n1p, n1n, vtune, vrp, vrn, vsp, vsn, cm1, cm2,
+       cmm) are labelled in layout/lpf.tcl, and powerup, model and lpf_loops read them on its
+       extraction
+   * - R37
+     - the circuit fault that moves the model (bias_dac_ota_units) stops reaching any run once
+       bias_dac is drawn
+     - serious
+     - the slip planted in the schematic and the layout script alike, with a build command that
+       rebuilds the layout and merged extraction in the fault's copy
+     - with R33
+     - open with R33; caught today by the noise row (34.84 nV/rtHz at ss_hot, CI run of
+       9af746c)
+   * - R38
+     - duplicated runs (the offset row again in chop_out.toml, a second trim for bias_dac, the
+       step bench in macro.toml) would put CI past 30 minutes
+     - serious
+     - each figure once: chop_out.toml holds only the noise row, bias_dac is drawn in lpf.toml,
+       macro.toml the dc_gain row
+     - with R32 to R34
+     - open with R32 to R34
+   * - R39
+     - parents and leaves that still run as schematics would lose their wire loads once the
+       estimates move to cells/wires/
+     - moderate
+     - the Makefile writes a simulation copy for every cell with a file in cells/wires/, the
+       fixtures include those copies, and the model bench lists what the gain row runs
+     - chop_in.toml's noise and rfb.toml's dc_gain rows, which run the other blocks as
+       schematics
+     - partly met: gm_cell, tune_amp and lpf have their copies (WIRED in the Makefile) and
+       benches/leaves.inc includes them; chop_out, bias_dac and bridge_afe move with R32 to R34
    * - S1
      - one folded-cascode stage driving Rf + Rin cannot give 86 dB
      - serious

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy import integrate, optimize, signal
 
 from afe.wave import RecordError, read_wrdata
 from trim import measure
@@ -9,6 +10,11 @@ from conftest import CASES
 
 A_DC = 0.98        # filter DC gain in the synthetic record
 R_TRUE = 0.6931    # A(10 kHz)/A(DC) of the synthetic record
+RAMP = 1e-6        # edge of the deck's PWL steps
+FC = 9.8e3         # pole pair of the filter models, Q = 0.707
+Q = 1 / math.sqrt(2)
+K_LEVEL = 0.11     # rise of G per volt of |v|, V^-1
+V_KNEE = 1e-3      # rounds K_LEVEL's law at zero, V
 
 
 def synth(r=R_TRUE, a_dc=A_DC, offset=0.0, sign=1.0, n=60001):
@@ -122,3 +128,78 @@ def test_output_offset_gives_the_same_code():
     shifted, _, count_shifted = by_records(0.020)
     assert clean == shifted == 13
     assert count_clean == count_shifted <= 6
+
+
+# FILTER MODELS
+def stimulus(t, v_tone):
+    """The trim deck's differential input: +V_DC, -V_DC, then the tone from 2 T_DC."""
+    m = measure
+    dc = np.interp(t, [0, m.T_DC, m.T_DC + RAMP, 2 * m.T_DC, 2 * m.T_DC + RAMP],
+                   [m.V_DC, m.V_DC, -m.V_DC, -m.V_DC, 0.0])
+    tone = v_tone * np.sin(2 * np.pi * m.F_TONE * (t - 2 * m.T_DC))
+    return dc + np.where(t >= 2 * m.T_DC, tone, 0.0)
+
+
+def r_small_signal():
+    w = 2 * np.pi * FC
+    _, h = signal.freqs([w * w], [1, w / Q, w * w], [0, 2 * np.pi * measure.F_TONE])
+    return float(abs(h[1] / h[0]))
+
+
+def pole_pair(t, v_tone):
+    """Exact response of a linear pole pair at FC, settled at +V_DC when the record starts."""
+    w = 2 * np.pi * FC
+    model = signal.lti([w * w], [1, w / Q, w * w]).to_ss()
+    x0 = np.linalg.solve(model.A, -model.B[:, 0] * measure.V_DC)
+    _, y, _ = signal.lsim(model, stimulus(t, v_tone), t, X0=x0)
+    return A_DC * y
+
+
+def gm_c(t, v_tone):
+    """The same pole pair as a two-integrator Gm-C loop whose G rises with |v|.
+
+    K_LEVEL is fitted to the extracted lpf at ff_hot, code 9, where a transient with a 0.1 V
+    tone read r 1.45% above the .ac ratio, one with a 10 mV tone 0.18% and one with 5 mV 0.08%.
+    """
+    w = 2 * np.pi * FC
+
+    def g(v):
+        return v * (1 + K_LEVEL * (np.sqrt(v * v + V_KNEE * V_KNEE) - V_KNEE))
+
+    def slope(time, x):
+        u = stimulus(np.array([time]), v_tone)[0]
+        return [w * (g(u) - g(x[1])), w * (g(x[0]) - g(x[1]) / Q)]
+
+    # start settled at +V_DC, then integrate between the PWL corners
+    x = [optimize.brentq(lambda v: g(v) - g(measure.V_DC) / Q, -1, 1), measure.V_DC]
+    edges = [0, measure.T_DC, measure.T_DC + RAMP, 2 * measure.T_DC, 2 * measure.T_DC + RAMP, t[-1]]
+    out = np.empty_like(t)
+    for start, stop in zip(edges[:-1], edges[1:]):
+        solution = integrate.solve_ivp(slope, (start, stop), x, method="DOP853", rtol=1e-10,
+                                       atol=1e-13, max_step=2e-6, dense_output=True)
+        inside = (t >= start) & (t <= stop)
+        out[inside] = solution.sol(t[inside])[1]
+        x = solution.y[:, -1]
+    return A_DC * out
+
+
+# KNOWN ANSWERS
+def test_pole_pair_reads_its_corner():
+    t = np.linspace(0, measure.T_END, 20001)
+    res = measure.measure_record(write("trim_pole_pair.txt", t, pole_pair(t, measure.V_TONE)))
+    assert res["r"] == pytest.approx(r_small_signal(), rel=1e-3)
+    assert res["a_dc"] == pytest.approx(A_DC, rel=1e-4)
+
+
+def test_level_dependent_filter_reads_its_small_signal_corner():
+    t = np.linspace(0, measure.T_END, 20001)
+    res = measure.measure_record(write("trim_gm_c.txt", t, gm_c(t, measure.V_TONE)))
+    assert res["r"] == pytest.approx(r_small_signal(), rel=3e-3)
+
+
+def test_large_tone_reads_high(monkeypatch):
+    """The bias of the former 0.1 V tone, on the same model: about 1.4% high."""
+    monkeypatch.setattr(measure, "V_TONE", 0.1)
+    t = np.linspace(0, measure.T_END, 20001)
+    res = measure.measure_record(write("trim_gm_c_large.txt", t, gm_c(t, 0.1)))
+    assert res["r"] / r_small_signal() - 1 > 0.01

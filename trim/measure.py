@@ -4,7 +4,11 @@ from afe.wave import RecordError, read_wrdata, tone, window_mean
 
 F_TONE = 10e3          # the corner to trim to
 V_DC = 0.1             # differential DC step, V: well inside G1's linear range
-V_TONE = 0.1           # differential tone amplitude, V
+# The tone is small because the filter's G rises with signal level: a 0.1 V tone read r 0.4 to
+# 1.45% above the small-signal (.ac) ratio at the trimmed codes, 10 mV at most 0.18%. Below that
+# the fit would carry more of the tester's noise. The DC steps stay large: there G1 and G3 see
+# the same level.
+V_TONE = 0.01          # differential tone amplitude, V
 T_DC = 250e-6          # each DC segment: > 10 time constants of a 10 kHz Q=0.707 pole pair
 DC_WINDOW = 50e-6      # averaged at the end of each DC segment
 TONE_SETTLE = 300e-6   # tone start-up transient dies (envelope exp(-t*2*pi*7.07 kHz))

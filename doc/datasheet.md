@@ -81,7 +81,7 @@ common-mode, tuning and level loop (doc/design_review.rst, The drawn filter).
 ## Trim procedure
 
 At 27 C, in production, with the filter and bias DAC driven differentially at their input:
-for each trial code N, apply +0.1 V and -0.1 V DC (250 us each) and a 0.1 V, 10 kHz tone; take
+for each trial code N, apply +0.1 V and -0.1 V DC (250 us each) and a 10 mV, 10 kHz tone (small, because the filter's G rises with level); take
 A(DC) from the difference of the two settled levels (the filter's own offset drops out) and
 A(10 kHz) from a fit over five whole periods; r(N) = A(10 kHz)/A(DC). Bits are set MSB first,
 each kept while r < 1/sqrt(2) (five measurements); a sixth measures the other neighbour and

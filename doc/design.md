@@ -750,6 +750,18 @@ as it is: its timing sets the offset row.
   level is averaged), then a 10 kHz tone. A(DC) is the difference of the two levels over 2 V_DC,
   so the filter's own output offset (unchopped, up to about 16 mV at 3 sigma) drops out (design
   review R6). A(10 kHz) is the tone's amplitude fitted over whole periods after it settles.
+- The DC steps are 0.1 V, the tone 10 mV. The filter's G rises with signal level, so a 0.1 V
+  tone read r above the small-signal ratio |H(10 kHz)/H(0)| at the same code: +0.78% at tt (code
+  14), +0.44% at ss (19), +1.45% at ff (9). The fit window, the settling times, the DC window,
+  the source resistance, the time step and the init moved it by under 0.03%; the tone level
+  alone moved it (0.02 V: +0.20% at tt; 5 mV: +0.04%). With 10 mV the gap is at most 0.18% (ff,
+  code 9); at 5 mV the trimmed code stayed what it was at every corner. A smaller tone would shrink it
+  further but leave more of the tester's noise in a five-period fit: with about 0.5 uV/rtHz at
+  the output near 10 kHz, an estimate rather than a run, 10 mV carries about 0.3% and 5 mV 0.6%.
+  Runs: the trim and its decks varied one at a time on the drawn filter (`signoff sim
+  signoff/lpf.toml trim` at the five corners on 8ae647c, and single decks in ngspice). The
+  known-answer test (tests/test_trim_measure.py) runs the same stimulus through a Gm-C model
+  whose G rises with level, fitted to ff: the 0.1 V tone reads 1.43% high there, 10 mV 0.13%.
 - The search (search.py) sets the bits MSB first, each kept while r stays below 1/sqrt(2), since
   r rises with N. Five measurements leave the last code below the threshold and the first above
   it. The sixth measures whichever of the two is not yet known and picks the one nearer the

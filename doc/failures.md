@@ -164,7 +164,7 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 |---|---|---|
 | A first trial of the replacement fault, bias_dac's ibias_ota mirror at 100 units instead of 50, left stb unchanged at all five corners (pm_dm 65.632 deg at ff_cold, as without it) | stb and ota_ol bias the OTA from an ideal PTAT sink, so no slip in bias_dac reaches them | the fault is 5 units instead of 50, aimed at the noise row, whose chain takes ibias_ota from bias_dac: 30.006 nV/rtHz at tt and 34.84 at ss_hot (signoff sim on a copy of 522b1f5) |
 | The planted tuning-loop fault's note read 48.1 deg, and its patch applied only with an offset, after the level loop was resized | the patch's context and the loop's margins moved with tune_amp | the patch remade on the new cell; without XCC, pm_tune is 53.754 deg at ss_cold (stb_lpf at five corners on a copy with the patch) |
-| The trim's transient search reads fc 1.0 to 1.5% above the .ac check at the codes it picks, so it keeps the lower code (code 4 at ff: -3.61% by .ac, where code 5 gives +1.01%) | not found yet: the 10 kHz tone's fitted amplitude against A(DC) from the two DC levels reads high | open: the cutoff row holds with 7 points of margin, but the trim measurement and the .ac check should agree |
+| The trim's transient search reads fc 1.0 to 1.5% above the .ac check at the codes it picks, so it keeps the lower code (code 4 at ff: -3.61% by .ac, where code 5 gives +1.01%) | not found yet: the 10 kHz tone's fitted amplitude against A(DC) from the two DC levels reads high | found and mended in the review repairs (below): the 0.1 V tone |
 
 
 ## The filter drawn (R22)
@@ -182,3 +182,4 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 | what failed | cause | fix |
 |---|---|---|
 | Under signoff's init the model bench's DC sweep took 119 s at tt (18 s before); Newton failed from the previous point at every point, and a 0.25 mV step failed as often as a 1 mV one | not traced; only the init differs (ngbehavior=hsa), and the earlier session's KLU, itl2, rshunt and ideal stand-ins did not change it | the init kept (afe/spice.py refuses to run without it) and the sweep at 2 mV steps, 16 points: 82 s, the same A, a3 and model figures at tt |
+| The trim's r read 0.4 to 1.45% above the .ac ratio at the same code and netlist (+0.78% at tt, +1.45% at ff) | the tone's level: the filter's G rises with signal level; the fit window, settling, DC window, source resistance, step and init moved r by under 0.03% | the tone at 10 mV (at most 0.18% high), the DC steps kept at 0.1 V; a known-answer test with a level-dependent Gm-C model fitted to ff (tests/test_trim_measure.py) |
