@@ -5,8 +5,8 @@ The plan was reviewed twice before design work: the first review gave findings R
 second reading of the first cut gave S1 to S4, and the second-phase plan (the chain's whole
 noise, the drawn core, CI time) gave R9 to R18, and the third-phase plan (margins, CI on two cores,
 the filter drawn) R19 to R28, and the fourth-phase plan (the review's repairs and the whole
-macro drawn) R29 to R39. S5 and S6 are two measurement errors found in
-the runs on the drawn core. Each finding below has its failing case, its
+macro drawn) R29 to R39. S5 to S7 are measurement errors found in
+the runs on the drawn core and filter. Each finding below has its failing case, its
 severity, the fix or the reason for none, and the test or run that covers it, with its state.
 
 A run written ``BENCH at C`` is ``signoff sim signoff/bridge_afe.toml BENCH --corner C``; "CI"
@@ -374,6 +374,15 @@ Findings
      - tests/test_ripple_post.py (a triangle under a settling tail, factor of two, truncated
        and garbled records); ripple, 8 samples at each corner
      - met: mean + 3 sigma 0.366 (ss_hot) to 1.236 mV (ff_cold), 8 samples each, drift across the window up to 12.4 mV (the same run)
+   * - S7
+     - the trim's r read 0.4 to 1.45% above the small-signal ratio at the same code, so the
+       search leaned to the lower code: the 0.1 V tone, against a G that rises with level
+     - moderate
+     - the tone at 10 mV, the DC steps at 0.1 V (doc/design.md, Trim procedure)
+     - tests/test_trim_measure.py (a level-dependent Gm-C model fitted to ff: 1.43% high with
+       the old tone, 0.13% with the new); trim at five corners on the drawn filter
+     - met: at most 0.18% (ff, code 9) against the 0.3% asked, from runs of the trim's decks
+       at the trimmed codes on 8ae647c; CI figures in the README
 
 Operating points
 ----------------
