@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/bridge_afe.toml
 
-.PHONY: setup cosim sim test pytest signoff layout wires extracted layout-plots datasheet-plots model_tt noise_tt multisine longnoise clockstop crossings overload lpf_h0 lpf_noise lpf_loops blocks
+.PHONY: setup cosim sim test pytest signoff layout wires extracted layout-plots datasheet-plots model_tt noise_tt multisine longnoise clockstop crossings overload lpf_h0 lpf_noise lpf_loops out_offset blocks
 
 # Drawn blocks: one Magic script each (layout/CELL.tcl) writes build/gds/CELL.gds.
 LAYOUTS := chop_in ota_fc rfb lpf
@@ -45,6 +45,11 @@ lpf_noise: setup wires extracted  # R8: lpf with bias_dac, noise referred to the
 lpf_loops: setup layout wires extracted   # the filter's loops from a small step each, on the drawn filter
 	$(SIM) lpf_loops --corner ff_hot
 	$(SIM) lpf_loops --corner ss_cold
+
+out_offset: setup layout wires extracted cosim   # R29: the chain's output offset, 12 mismatch samples
+	$(SIM) out_offset --corner tt --samples 12 -j 4 --out build/review/out_offset_tt
+	$(SIM) out_offset --corner ss_hot --samples 12 -j 4 --out build/review/out_offset_ss_hot
+	$(SIM) out_offset --corner ss_cold --samples 12 -j 4 --out build/review/out_offset_ss_cold
 
 clockstop: setup wires extracted  # clk and clkb held 50 us in each of four states, then restarted: tt and ss_cold
 	$(SIM) clockstop --corner tt,ss_cold --at state=0,1,2,3 -j 4 --out build/clockstop

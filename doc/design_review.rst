@@ -244,7 +244,10 @@ Findings
        doc/design.md
      - benches/out_offset.sp at tt, ss_hot and ss_cold with the offset row's 12 mismatch draws
        (section "The chain's output offset" below)
-     - R29_STATE
+     - met (a figure, not a limit): sigma 31.2 uV at tt, 39.9 at ss_hot, 27.9 at ss_cold, mean
+       +- 3 sigma down to -152.0 uV (ss_hot), the largest drift of one sample -43.7 uV from
+       ss_cold to ss_hot; the filter's own offset is 98 to 100% of the variance (``signoff
+       sim`` on 8ae647c's circuit)
    * - R30
      - the trim and model command benches ran under their own .spiceinit, without signoff's
        ngbehavior=hsa
@@ -692,6 +695,55 @@ Block runs on the drawn filter (lpf with bias_dac):
    * - lpf_noise (R8), referred to the bridge
      - 7.06 nV/rtHz at tt, 7.90 at ss_hot
      - 6.90 at tt, 7.72 at ss_hot
+
+The chain's output offset
+-------------------------
+
+The offset row holds the chopped amplifier alone, read at the filter's input. The filter after
+it is not chopped, so the chain's output also carries the filter cells' own offset.
+benches/out_offset.sp (``make out_offset``) runs the chopped chain on the drawn core and filter
+for 300 us, code 16, bridge balanced, duty 50%, and prints the output's mean over 200 to 300 us
+referred to the bridge (divided by 24.5), and its split at the filter's input (amp_uv, the
+offset row's node pair, and lpf_uv, the rest). It ran with the offset row's 12 mismatch samples
+at tt, ss_hot and ss_cold (``signoff sim --samples 12`` on the circuit of 8ae647c, which the
+later commits did not change; sample k has seed k and the same draws at every corner). Without
+mismatch the output reads -0.105 uV at tt, and 200 us is settled (the two halves of the window
+differ by 7e-5 uV; with mismatch by at most 0.34 uV, at ss_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 28 28
+
+   * - corner
+     - mean (uV)
+     - sigma (uV)
+     - mean - 3 sigma to mean + 3 sigma (uV)
+     - filter's share of the variance; amplifier's sigma
+   * - tt
+     - -25.3
+     - 31.2
+     - -119.0 to +68.3
+     - 99.4%; 1.26 uV
+   * - ss_hot
+     - -32.5
+     - 39.9
+     - -152.0 to +87.1
+     - 101.6% (covariance -1.7%); 1.14 uV
+   * - ss_cold
+     - -22.0
+     - 27.9
+     - -105.8 to +61.8
+     - 98.3%; 0.69 uV
+
+The same sample moves by -10.4 uV on average from ss_cold to ss_hot (sigma 17.2 uV), the
+largest by -43.7 uV (sample 5, -0.30 uV/K over 145 K). The mean is about 2.8 standard errors
+from zero at tt, with no mismatch the offset is -0.1 uV, and the filter alone over its own 12
+draws reads a mean of -34.6 uV: mismatch gives the filter a one-sided offset, not traced. The
+split is taken inside the chain's deck, because signoff's seed gives the filter other draws in
+a deck of the filter alone (the devices are drawn in instance order), so lpf_uv includes any
+DC that the filter makes from the chopper ripple at its input as well as its static offset.
+The term that sets it is G1's and G3's own offset current over G (doc/design.md, lpf and
+gm_cell).
 
 The model, the logic and the planted faults
 -------------------------------------------

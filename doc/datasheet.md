@@ -73,6 +73,21 @@ and tune_amp; "model" the real-number model against the chain at the same corner
 | afe_ctrl in the chain: word at the pins after a load, step / power-up | 15 / 63 | 15 / 63 at every corner | layout |
 | afe_ctrl in the chain: cfg_load to the trim pin (clk periods), after the rising clk (ns) | 2 to 3, <= 50 | 2.19, 2.5 to 2.7 | layout |
 
+Output offset of the whole chain, referred to the bridge (a design-review run, not a row; the
+residual offset above is the chopped amplifier's alone, read at the filter's input). The filter
+after the output chopper is not chopped, and its own offset sets this figure (98 to 100% of the
+variance). benches/out_offset.sp, code 16, bridge balanced, 12 mismatch samples (the offset
+row's draws), `signoff sim` on the circuit of 8ae647c:
+
+| corner | mean (uV) | sigma (uV) | mean +- 3 sigma (uV) |
+|---|---|---|---|
+| tt | -25.3 | 31.2 | -119.0 to +68.3 |
+| ss_hot (105 C) | -32.5 | 39.9 | -152.0 to +87.1 |
+| ss_cold (-40 C) | -22.0 | 27.9 | -105.8 to +61.8 |
+
+The same part drifts by -10.4 uV on average from -40 to 105 C (sigma 17.2 uV), -43.7 uV at
+most (-0.30 uV/K). A system calibration takes out the static part; the drift stays.
+
 The drawn filter's loops are shown by a step into each loop on its extraction at ff_hot and
 ss_cold (benches/lpf_loops.sp, `signoff sim` on 809313b): overshoot 4.54% and 4.01% for the
 filter itself (4.32% for an ideal Q of 0.707), and within one point of the schematic's in each

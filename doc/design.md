@@ -130,6 +130,16 @@ We moved the damping cell to the output integrator and widened the two cells tha
 - Supply current of lpf with bias_dac at tt, N = 16: 97.7 uA, against 65.8 uA for the first
   filter (+32 uA).
 
+Output offset. The filter follows the output chopper, so its own offset is not chopped. At DC
+node 1 balances G1's and G3's currents, and the output settles at (G1 vin + Ioff1 + Ioff3)/G3:
+the offset currents of the two k = 3 cells (tail and load mismatch, and the pair's) over G3. G4
+and G2 only set node 1's level. In the chain with the offset row's 12 mismatch draws (R29,
+doc/design_review.rst) this term is 98 to 100% of the output offset's variance: sigma 31.2 uV
+referred to the bridge at tt (0.76 mV at the output), 39.9 at ss_hot, 27.9 at ss_cold, against
+1.3 uV or less from the chopped amplifier. Chopping G1 and G3 in the current domain would remove
+it, at the price of G1's pair settling within a small part of a 2.5 us half period; a system
+calibration takes out its static part.
+
 Layout (layout/lpf.tcl), 2,175 x 574 um, 1,249,200 um^2 (lpf.area_um2 of `signoff run
 signoff/lpf.toml` on 809313b). lpf is drawn flat in six blocks side by side: the C1/C2 array, G1
 with G3, G4, the master, G2 and tune_amp. Each block is a stack of device rows with a channel of
