@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/bridge_afe.toml
 
-.PHONY: setup cosim sim test pytest signoff layout wires extracted layout-plots datasheet-plots model_tt noise_tt multisine longnoise clockstop crossings overload lpf_h0 lpf_noise lpf_loops out_offset blocks
+.PHONY: setup cosim sim test pytest signoff layout wires extracted layout-plots datasheet-plots model_tt noise_tt multisine longnoise clockstop crossings overload lpf_h0 lpf_noise lpf_loops out_offset thd_chain blocks
 
 # Drawn blocks: one Magic script each (layout/CELL.tcl) writes build/gds/CELL.gds.
 LAYOUTS := chop_in ota_fc rfb lpf
@@ -53,6 +53,9 @@ out_offset: setup layout wires extracted cosim   # R29: the chain's output offse
 
 clockstop: setup wires extracted  # clk and clkb held 50 us in each of four states, then restarted: tt and ss_cold
 	$(SIM) clockstop --corner tt,ss_cold --at state=0,1,2,3 -j 4 --out build/clockstop
+
+thd_chain: setup layout wires extracted cosim   # the model's THD tone on transistors at the five corners
+	$(SIM) thd_chain --corner tt,ss_hot,ss_cold,ff_hot,ff_cold -j 3 --out build/review/thd
 
 # Crossings that the sign-off corners leave out (benches/crossings.toml; not run by CI)
 XCORNERS := tt,ss_cold_rctyp,ff_hot_lv,ss_rclow_lv,ss_rclow_hv,ff_rchigh_lv,ff_rchigh_hv

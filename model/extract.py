@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -10,10 +11,14 @@ from afe.wave import RecordError, read_wrdata, window_mean  # noqa: E402
 
 CODES = 32
 # Word addresses of the parameter file; model/bridge_afe.sv reads the same layout.
-SCALARS = ("a", "a3", "vos", "s", "vres", "c3", "c5")    # words 0 to 6
+SCALARS = ("a", "a3", "vos", "s", "vres", "c3", "c5", "c7",             # words 0 to 15
+           "c3_g4", "c5_g4", "c7_g4", "c3_g2", "c5_g2", "c7_g2", "tau3_gate", "tau5_gate")
 W_F0, W_Q, W_H0 = 0x10, 0x30, 0x50                        # 32 words each, one a code
 W_END, END_MARK = 0x70, "0123456789abcdef"                # a truncated file has no end mark
-UNITS = {"a": "V/V", "a3": "V/V^3", "vos": "V", "s": "", "vres": "V", "c3": "1/V^2", "c5": "1/V^4"}
+UNITS = {"a": "V/V", "a3": "V/V^3", "vos": "V", "s": "", "vres": "V",
+         "c3": "1/V^2", "c5": "1/V^4", "c7": "1/V^6", "c3_g4": "1/V^2", "c5_g4": "1/V^4",
+         "c7_g4": "1/V^6", "c3_g2": "1/V^2", "c5_g2": "1/V^4", "c7_g2": "1/V^6",
+         "tau3_gate": "s/V^2", "tau5_gate": "s/V^4"}
 
 
 def _vectors(x, y, least):
@@ -61,12 +66,49 @@ def amplifier(x, vo, tol=1e-3):
     return {"a": float(k[1]), "a3": float(k[3]), "vos": float(k[0] / k[1])}
 
 
-def gm_law(x, i, tol=2e-3):
-    """G, c3 and c5 of i = G x (1 + c3 x^2 + c5 x^4), x the differential input."""
-    k = poly_fit(x, i, 5, tol)
+def gm_law(x, i, swing=None, order=7, tol=2e-3):
+    """G, c3, c5 and c7 of i = G x (1 + c3 x^2 + c5 x^4 + c7 x^6), x the differential input.
+
+    With swing, the law is fitted as a tone of that amplitude sees it: the sweep is read through
+    a cubic spline at swing sin(theta), theta uniform over a period, so that the fit's harmonics
+    up to `order` are the sweep's own (G1 at tt: the same septic fitted over +-0.2 V with every
+    point alike missed HD3 by 1.4 dB and HD5 by 0.4 dB). The sweep must reach past the swing,
+    and its points up to one step beyond it must lie on one smooth curve (tol). Order 5 leaves
+    c7 at 0.
+    """
+    x, i = _vectors(x, i, order + 4)
+    if swing is not None:
+        if np.any(np.diff(x) <= 0):
+            raise RecordError("sweep not in rising order")
+        step = float(np.max(np.diff(x)))
+        if not (x.min() <= -swing and swing <= x.max()):
+            raise RecordError(f"sweep {x.min():.4g} to {x.max():.4g} V short of the swing {swing:.4g} V")
+        near = np.abs(x) <= swing + step + 1e-12
+        poly_fit(x[near], i[near], order, tol)
+        theta = 2 * np.pi * (np.arange(256) + 0.5) / 256
+        x, i = swing * np.sin(theta), CubicSpline(x, i)(swing * np.sin(theta))
+    k = poly_fit(x, i, order, tol)
     if k[1] <= 0:
         raise RecordError(f"transconductance {k[1]:.4g}: the current does not follow the input")
-    return {"g": float(k[1]), "c3": float(k[3] / k[1]), "c5": float(k[5] / k[1])}
+    return {"g": float(k[1]), "c3": float(k[3] / k[1]), "c5": float(k[5] / k[1]),
+            "c7": float(k[7] / k[1]) if order >= 7 else 0.0}
+
+
+def charge_law(x, c, swing=None, tol=2e-3):
+    """C0, c3 and c5 of the charge q = C0 x (1 + c3 x^2 + c5 x^4), from its capacitance dq/dx.
+
+    The charge is the integral of a cubic spline through c, fitted as gm_law fits a current: the
+    capacitance of a gm_cell's gates has a cusp at 0 V that no even polynomial in x follows.
+    """
+    x = np.asarray(x, dtype=float)
+    c = np.asarray(c, dtype=float)
+    if x.shape != c.shape or np.any(np.diff(x) <= 0):
+        raise RecordError("capacitance sweep not in rising order")
+    if np.any(c <= 0):
+        raise RecordError(f"capacitance {c.min():.4g} F: not a capacitor")
+    charge = CubicSpline(x, c).antiderivative()
+    law = gm_law(x, charge(x) - charge(0.0), swing, 5, tol)
+    return {"c0": law["g"], "c3": law["c3"], "c5": law["c5"]}
 
 
 def biquad_fc(f0, q):
@@ -144,11 +186,12 @@ def chopped(t, v, clk, t0, t1, threshold):
     return mean, float((vu[in_a].mean() - vu[~in_a].mean()) / 2)
 
 
-def thd_dbc(t, v, freq, t0, periods, harmonics=10, per_period=1024):
-    """THD of the tone at freq over `periods` whole periods from t0, in dBc (negative).
+def tone_harmonics(t, v, freq, t0, periods, harmonics=10, per_period=1024):
+    """Amplitude of the tone at freq, and of harmonics 2 to `harmonics` over it, from `periods`
+    whole periods from t0.
 
     The record is resampled on per_period points a period and transformed whole (no window:
-    the periods are whole); harmonics 2 to `harmonics` count.
+    the periods are whole).
     """
     t = np.asarray(t, dtype=float)
     t1 = t0 + periods / freq
@@ -166,7 +209,13 @@ def thd_dbc(t, v, freq, t0, periods, harmonics=10, per_period=1024):
         raise RecordError("no tone in the record")
     if not np.any(harm > 0):
         raise RecordError("no harmonic at all: not a measured figure")
-    return float(10 * np.log10(np.sum(harm ** 2) / fund ** 2))
+    return float(2 * fund / n), harm / fund
+
+
+def thd_dbc(t, v, freq, t0, periods, harmonics=10, per_period=1024):
+    """THD of the tone at freq over `periods` whole periods from t0, in dBc (negative)."""
+    _, ratio = tone_harmonics(t, v, freq, t0, periods, harmonics, per_period)
+    return float(10 * np.log10(np.sum(ratio ** 2)))
 
 
 def _word(value):

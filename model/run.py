@@ -19,9 +19,8 @@ SWEEP = (-15e-3, 15e-3, 2e-3)
 FULL_SCALE = 10.5e-3          # the chain's gain is fitted within +-10 mV: the filter compresses past it
 T_CHOP = 60e-6              # each chopped run; the filter starts 0.9% off (unchopped op)
 WIN = (40e-6, 60e-6)        # four whole clock periods, where that start is within 0.04%
-G1_SWEEP = (-0.32, 0.32, 0.02)      # G1's differential input, V (full scale 0.245)
-G1_FIT = 0.2                # G1's law over the THD tone's swing (24.6 x 8 mV): the quintic
-                            # fitted over +-0.32 V misses its harmonics by 16 dB
+G1_SWEEP = (-0.32, 0.32, 0.02)      # each cell's differential input, V (full scale 0.245)
+GATE_POINTS = np.round(np.arange(-0.24, 0.2401, 0.02), 3)  # G2's input for its gate charge, V
 AC = (25, 100.0, 60e3)      # points a decade, start, stop (Hz)
 F_CLK = 200e3
 F_TONE, V_TONE = 2.5e3, 8e-3        # THD: 16 mV peak to peak
@@ -109,9 +108,17 @@ def deck_lpf():
     for n in range(extract.CODES):
         steps += trim_lines(n, vdd) + [f"ac dec {per_dec} {f_lo} {f_hi}",
                                        f"wrdata ac_{n}.txt mag(v(outp)-v(outn))"]
+    # G2's gate capacitance, one .ac point at the tone for each input and a row of g2_gate.txt
+    # each. The filter's own source is off meanwhile because its common modes feed the copies.
+    gate = ["alter @Vi[acmag] = 0", "alter @Vx[acmag] = 1", "set appendwrite",
+            "foreach vg " + " ".join(f"{v:g}" for v in GATE_POINTS), "alter Vx dc = $vg",
+            f"ac lin 1 {F_TONE:g} {F_TONE:g}", "wrdata g2_gate.txt imag(i(V2gp)) imag(i(V2gn))",
+            "end", "unset appendwrite", "alter Vx dc = 0", "alter @Vx[acmag] = 0",
+            "alter @Vi[acmag] = 1"]
     control = "\n".join(trim_lines(CODE, vdd) + [
-        f"dc Vx {lo} {hi} {step}", "wrdata g1_dc.txt i(Vhp) i(Vhn)"] + steps)
-    return head("model extraction: lpf with bias_dac at every code; G1 alone") + f"""\
+        f"dc Vx {lo} {hi} {step}", "wrdata g1_dc.txt i(Vhp) i(Vhn)",
+        "wrdata g4_dc.txt i(V4p) i(V4n)", "wrdata g2_dc.txt i(V2p) i(V2n)"] + gate + steps)
+    return head("model extraction: lpf with bias_dac at every code; G1, G4 and G2 alone") + f"""\
 .param code = 0 rsrc = 1k
 Vdd vdd 0 {{vdd}}
 Vi vd 0 DC 0 AC 1
@@ -127,7 +134,7 @@ Vt0 trim0 0 0
 * copied from the filter's, outputs held at node 1's common mode; i(Vhp) - i(Vhn) is 2 i
 Biref2 0 iref2 I = 1u*(temper + 273.15)/300.15
 Riref2 iref2 0 50meg
-Xdac2 vdd 0 iref2 trim4 trim3 trim2 trim1 trim0 vdd it1c vdd vdd vdd vdd vdd vdd vcm2 bias_dac
+Xdac2 vdd 0 iref2 trim4 trim3 trim2 trim1 trim0 vdd it1c it2c vdd it4c vdd vdd vdd vcm2 bias_dac
 Evt vtc 0 xlpf.vtune 0 1
 Ecm1 cmc1 0 xlpf.cm1 0 1
 Bhc hcm 0 V = (v(xlpf.n1p) + v(xlpf.n1n))/2
@@ -138,7 +145,24 @@ Egn gin cg vx 0 -0.5
 XG1c vdd 0 gip gin gop gon vcm vtc it1c cmc1 cmoc gm_cell k=3
 Vhp gop hcm 0
 Vhn gon hcm 0
-.save v(outp) v(outn) i(Vhp) i(Vhn)
+* G4 and G2 alone: k = 1 cells on the same bias_dac's itail4 and itail2 (I(N) each), cmc copied
+* from the filter's cm2, outputs held at the output's common mode; G4's input at node 1's common
+* mode, G2's at the output's, through V2gp and V2gn for its gate current
+Ecm2 cmc2 0 xlpf.cm2 0 1
+Boc ocm 0 V = (v(outp) + v(outn))/2
+E4p g4p hcm vx 0 0.5
+E4n g4n hcm vx 0 -0.5
+XG4c vdd 0 g4p g4n g4op g4on vcm vtc it4c cmc2 cmo4c gm_cell
+V4p g4op ocm 0
+V4n g4on ocm 0
+E2p g2p ocm vx 0 0.5
+E2n g2n ocm vx 0 -0.5
+V2gp g2p g2pg 0
+V2gn g2n g2ng 0
+XG2c vdd 0 g2pg g2ng g2op g2on vcm vtc it2c cmc2 cmo2c gm_cell
+V2p g2op ocm 0
+V2n g2on ocm 0
+.save v(outp) v(outn) i(Vhp) i(Vhn) i(V4p) i(V4n) i(V2p) i(V2n) i(V2gp) i(V2gn)
 .control
 set num_threads=1
 {control}
@@ -264,20 +288,36 @@ def evaluate():
     ripple = max(ripple_pp(t, vo, 1 / F_CLK, WIN[0] + 2.5e-6, WIN[1] - 2.5e-6)
                  for t, (_, vo, _) in (pos, neg))
 
-    # filter: the .ac table and G1's law
+    # filter: the .ac table and the laws of G1, G4 and G2
     f_hi = AC[2]
     table = [extract.biquad(*extract.read_ac(folder / f"ac_{n}.txt", f_hi))
              for n in range(extract.CODES)]
     fcs = np.array([row["fc"] for row in table])
     if np.any(np.diff(fcs) <= 0):
         raise RecordError("fc does not rise with the code: the trim word did not step")
-    vx, (ip, i_n) = read_wrdata(folder / "g1_dc.txt", 2, t_end=G1_SWEEP[1])
-    near = np.abs(vx) <= G1_FIT + 1e-9
-    law = extract.gm_law(vx[near], ((ip - i_n) / 2)[near])
+    # each law at the THD tone's swing at its cell's input: G1 sees the chopped amplifier's
+    # output, G2 and G3 (and the output's gates) the output, G4 node 1
+    row = table[CODE]
+    u = F_TONE / row["f0"]
+    swing_g1 = a_chop * V_TONE
+    swing_out = swing_g1 * row["h0"] / abs(1 - u * u + 1j * u / row["q"])
+    swing_node1 = swing_out * abs(1 + 1j * u * row["q"])
+    laws = {}
+    for cell, swing in (("g1", swing_g1), ("g4", swing_node1), ("g2", swing_out)):
+        vx, (ip, i_n) = read_wrdata(folder / f"{cell}_dc.txt", 2, t_end=G1_SWEEP[1])
+        laws[cell] = extract.gm_law(vx, (ip - i_n) / 2, swing)
+    f, (ip, i_n) = read_wrdata(folder / "g2_gate.txt", 2)
+    if f.size != GATE_POINTS.size:
+        raise RecordError(f"g2_gate.txt: {f.size} points, expected {GATE_POINTS.size}")
+    gate = extract.charge_law(GATE_POINTS, (ip - i_n) / 2 / (2 * np.pi * f), swing_out)
+    tau_gate = gate["c0"] / laws["g2"]["g"]
 
     params = {"a": amp["a"], "a3": amp["a3"], "vos": (sqp + sqn) / 2 / amp["a"],
               "s": 1 - a_chop / amp["a"], "vres": (dp + dn) / 2 / amp["a"],
-              "c3": law["c3"], "c5": law["c5"]}
+              "tau3_gate": tau_gate * gate["c3"], "tau5_gate": tau_gate * gate["c5"]}
+    for cell, suffix in (("g1", ""), ("g4", "_g4"), ("g2", "_g2")):
+        for c in ("c3", "c5", "c7"):
+            params[c + suffix] = laws[cell][c]
     corner = f"{env('SIGNOFF_CORNER')}: {vdd} V, {env('SIGNOFF_TEMP')} C"
     mem = folder / "bridge_afe_params.mem"
     extract.write_params(mem, params, table,
@@ -299,8 +339,13 @@ def evaluate():
     print(f"# amplifier: A = {amp['a']:.5f} V/V, a3 = {amp['a3']:.4g} V/V^3, unchopped offset "
           f"{amp['vos'] * 1e6:.3f} uV; chopped gain {a_chop:.5f} V/V, s = {params['s'] * 100:.3f} %, "
           f"vos = {params['vos'] * 1e6:.3f} uV, vres = {params['vres'] * 1e6:.3f} uV")
-    print(f"# G1 at code {CODE}: G = {law['g'] * 1e6:.4f} uS, c3 = {law['c3']:.4g} /V^2, "
-          f"c5 = {law['c5']:.4g} /V^4")
+    print(f"# tone swing at G1 {swing_g1 * 1e3:.2f} mV, at the output {swing_out * 1e3:.2f} mV, "
+          f"at node 1 {swing_node1 * 1e3:.2f} mV")
+    for cell, law in laws.items():
+        print(f"# {cell.upper()} at code {CODE}: G = {law['g'] * 1e6:.4f} uS, c3 = {law['c3']:.4g} /V^2, "
+              f"c5 = {law['c5']:.4g} /V^4, c7 = {law['c7']:.4g} /V^6")
+    print(f"# G2's gate: C = {gate['c0'] * 1e12:.4f} pF (tau {tau_gate * 1e9:.2f} ns), "
+          f"c3 = {gate['c3']:.4g} /V^2, c5 = {gate['c5']:.4g} /V^4")
     for n, r in enumerate(table):
         print(f"# lpf code {n}: H0 = {r['h0']:.5f}, f0 = {r['f0']:.1f} Hz, Q = {r['q']:.4f}, "
               f"fc = {r['fc']:.1f} Hz (record {r['fc_interp']:.1f} Hz)")

@@ -1,3 +1,4 @@
+import struct
 import subprocess
 
 import numpy as np
@@ -8,7 +9,11 @@ from conftest import CASES, ROOT
 from model import extract, run
 
 A, A3, VOS = 24.803, -0.514, 3e-6          # amplifier, as extracted at tt
-G, C3, C5 = 11.49e-6, 0.158, -2.43         # G1's law
+G, C3, C5, C7 = 11.49e-6, 0.158, -2.43, 40.0      # G1's law
+C3_G4, C5_G4, C7_G4 = 0.31, -4.1, 60.0             # G4's law
+C3_G2, C5_G2, C7_G2 = -0.4, -1.0, -30.0            # G2's, c3 of the other sign so that a swap shows
+C3_GATE, C5_GATE = 0.7, -2.0                       # a k = 1 cell's gate charge
+TAU3_GATE, TAU5_GATE = 1.9e-7 * C3_GATE, 1.9e-7 * C5_GATE   # over G (C0/G = 190 ns)
 H0, F0, Q = 0.99922, 11296.7, 0.6988       # filter at code 16
 
 
@@ -83,10 +88,56 @@ def test_short_sweep_fails():
 
 def test_gm_law_known():
     x = np.arange(-0.25, 0.2501, 0.02)
-    got = extract.gm_law(x, G * x * (1 + C3 * x ** 2 + C5 * x ** 4) + 3e-10)
+    got = extract.gm_law(x, G * x * (1 + C3 * x ** 2 + C5 * x ** 4 + C7 * x ** 6) + 3e-10)
     assert got["g"] == pytest.approx(G, rel=1e-9)
     assert got["c3"] == pytest.approx(C3, rel=1e-6)
     assert got["c5"] == pytest.approx(C5, rel=1e-6)
+    assert got["c7"] == pytest.approx(C7, rel=1e-6)
+
+
+def harmonics(f, swing):
+    theta = 2 * np.pi * np.arange(4096) / 4096
+    spectrum = np.abs(np.fft.rfft(f(swing * np.sin(theta))))
+    return spectrum[[3, 5, 7]] / spectrum[1]
+
+
+def test_gm_law_at_the_swing_keeps_its_harmonics():
+    """A law that is no polynomial (tanh) keeps HD3, HD5 and HD7 of a tone at the swing."""
+    x = np.arange(-0.32, 0.3201, 0.02)
+    law = lambda v: G * 0.5 * np.tanh(2 * v)  # noqa: E731
+    got = extract.gm_law(x, law(x), 0.196)
+    fit = lambda v: got["g"] * v * (1 + got["c3"] * v * v + got["c5"] * v ** 4 + got["c7"] * v ** 6)  # noqa: E731
+    assert 20 * np.log10(harmonics(fit, 0.196)) == pytest.approx(20 * np.log10(harmonics(law, 0.196)),
+                                                                  abs=0.05)
+
+
+def test_gm_law_swing_past_the_sweep_fails():
+    x = np.arange(-0.2, 0.2001, 0.02)
+    with pytest.raises(RecordError, match="short of the swing"):
+        extract.gm_law(x, G * x, 0.25)
+
+
+def test_gm_law_point_elsewhere_near_the_swing_fails():
+    x = np.arange(-0.32, 0.3201, 0.02)
+    i = G * x * (1 + C3 * x ** 2)
+    i[12] += 0.01 * G * 0.2
+    with pytest.raises(RecordError, match="not smooth"):
+        extract.gm_law(x, i, 0.196)
+
+
+def test_charge_law_known():
+    x = np.arange(-0.2, 0.2001, 0.02)
+    c0 = 0.705e-12
+    got = extract.charge_law(x, c0 * (1 + 3 * C3_GATE * x ** 2 + 5 * C5_GATE * x ** 4), 0.196)
+    assert got["c0"] == pytest.approx(c0, rel=1e-5)
+    assert got["c3"] == pytest.approx(C3_GATE, rel=1e-3)
+    assert got["c5"] == pytest.approx(C5_GATE, rel=1e-2)
+
+
+def test_charge_law_negative_fails():
+    x = np.arange(-0.2, 0.2001, 0.02)
+    with pytest.raises(RecordError, match="capacitor"):
+        extract.charge_law(x, -0.7e-12 * (1 + x ** 2))
 
 
 def test_gm_law_swapped_cubic_is_seen():
@@ -176,6 +227,15 @@ def test_thd_known():
     assert extract.thd_dbc(t, v, 2.5e3, 1e-3, 10) == pytest.approx(10 * np.log10(1e-6 + 1e-7), abs=0.01)
 
 
+def test_tone_harmonics_known():
+    t = 150e-6 + np.arange(40001) * 20e-9
+    w = 2 * np.pi * 2.5e3 * t
+    v = 0.196 * (np.sin(w) + 10 ** (-72 / 20) * np.cos(2 * w) + 10 ** (-55 / 20) * np.sin(3 * w + 1))
+    amplitude, ratio = extract.tone_harmonics(t, v, 2.5e3, 150e-6, 2)
+    assert amplitude == pytest.approx(0.196, rel=1e-5)
+    assert 20 * np.log10(ratio[:2]) == pytest.approx([-72, -55], abs=0.01)
+
+
 def test_thd_window_outside_record_fails():
     t = np.arange(0, 2e-3, 50e-9)
     with pytest.raises(RecordError, match="outside"):
@@ -184,7 +244,9 @@ def test_thd_window_outside_record_fails():
 
 # --- the parameter file and the model ---
 
-SCALARS = {"a": A, "a3": A3, "vos": 0.0, "s": 0.0083, "vres": 0.0, "c3": C3, "c5": C5}
+SCALARS = {"a": A, "a3": A3, "vos": 0.0, "s": 0.0083, "vres": 0.0, "c3": C3, "c5": C5,
+           "c7": C7, "c3_g4": C3_G4, "c5_g4": C5_G4, "c7_g4": C7_G4, "c3_g2": C3_G2,
+           "c5_g2": C5_G2, "c7_g2": C7_G2, "tau3_gate": TAU3_GATE, "tau5_gate": TAU5_GATE}
 
 
 def table():
@@ -197,6 +259,31 @@ def test_params_round_trip(tmp_path):
     scalars, rows = extract.read_params(path)
     assert scalars == SCALARS
     assert rows[16] == table()[16]
+
+
+def test_params_words_in_place(tmp_path):
+    """Each scalar at its own word, in the order model/bridge_afe.sv reads them."""
+    path = tmp_path / "params.mem"
+    extract.write_params(path, SCALARS, table(), "test")
+    words = [x.split("//")[0].strip() for x in path.read_text().splitlines()]
+    first = words.index("@0") + 1
+    got = [struct.unpack(">d", bytes.fromhex(w))[0] for w in words[first:first + 16]]
+    assert got == [A, A3, 0.0, 0.0083, 0.0, C3, C5, C7, C3_G4, C5_G4, C7_G4, C3_G2, C5_G2, C7_G2,
+                   TAU3_GATE, TAU5_GATE]
+
+
+def drop_word(path, name):
+    path.write_text("".join(x for x in path.read_text().splitlines(keepends=True)
+                            if f"// {name} =" not in x))
+
+
+@pytest.mark.parametrize("name", ["c7", "c3_g4", "c7_g2", "tau5_gate"])
+def test_params_word_missing_fails(tmp_path, name):
+    path = tmp_path / "params.mem"
+    extract.write_params(path, SCALARS, table(), "test")
+    drop_word(path, name)
+    with pytest.raises(RecordError, match="missing"):
+        extract.read_params(path)
 
 
 @pytest.mark.parametrize("cut", [0.5, 0.99])
@@ -288,6 +375,101 @@ def test_model_reports_unknown_trim(tmp_path):
     assert lines["known again"].split()[1] == "1" and lines["known again"].split()[0] != "nan"
 
 
+ZTB = """\
+`timescale 1ns / 1ps
+module ztb;
+    logic clk = 1'b0, chop_en = 1'b0;
+    logic [4:0] trim = 5'd16;
+    real vin = 12e-3, vout;
+    bridge_afe dut (.clk, .chop_en, .trim, .vin, .vout);
+    initial begin
+        #1000000 $display("settled: %.15e %.15e %.15e", dut.z, dut.y, dut.q[16]);
+        $finish;
+    end
+endmodule
+"""
+
+
+def law(x, c3, c5, c7):
+    return x * (1 + c3 * x ** 2 + c5 * x ** 4 + c7 * x ** 6)
+
+
+def settled(tmp_path, rows):
+    """z, y and Q of the model at rest with 12 mV in, unchopped (ZTB)."""
+    params = tmp_path / "p.mem"
+    extract.write_params(params, SCALARS, rows, "test")
+    tb = tmp_path / "ztb.sv"
+    tb.write_text(ZTB)
+    vvp = tmp_path / "ztb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/bridge_afe.sv"), str(tb)],
+                   check=True)
+    out = subprocess.run(["vvp", "-n", str(vvp), f"+bridge_afe_params={params}"],
+                         capture_output=True, text=True, check=True).stdout
+    line = next(x for x in out.splitlines() if x.startswith("settled:"))
+    return (float(x) for x in line.split()[1:])
+
+
+def test_model_g1_law_at_dc(tmp_path):
+    """Settled, C1 holds H0 gm1(vd) = gm1(y); with H0 = 0.6 G1's law no longer cancels."""
+    _, y, _ = settled(tmp_path, [dict(row, h0=0.6) for row in table()])
+    vd = A * 12e-3 + A3 * 12e-3 ** 3
+    assert law(y, C3, C5, C7) == pytest.approx(0.6 * law(vd, C3, C5, C7), rel=1e-9)
+    assert abs(y / (0.6 * vd) - 1) > 0.01
+
+
+def test_model_g4_g2_laws_at_dc(tmp_path):
+    """Settled, C2 holds gm4(Q z) = gm2(y): G4's and G2's words reach their own cells.
+
+    Their laws leave the DC gain alone, so node 1 is where they show: at y = 0.3 V it sits 4%
+    off y, and the balance holds to 1e-9.
+    """
+    z, y, q = settled(tmp_path, table())
+    assert q == pytest.approx(Q, rel=1e-12)
+    assert abs(y) > 0.25
+    assert law(q * z, C3_G4, C5_G4, C7_G4) == pytest.approx(law(y, C3_G2, C5_G2, C7_G2), rel=1e-9)
+    assert abs(q * z / y - 1) > 0.03
+
+
+def test_model_gate_charge_harmonics(tmp_path):
+    """With every law linear, the gates' charge alone sets HD3 and HD5.
+
+    Small-signal: the charges' currents enter C1 (G4's, from node 1) and C2 (four cells', from
+    the output) at each harmonic, and reach y through w0/D(s) and s/D(s), D = s^2 + s w0/Q + w0^2.
+    """
+    tau3, tau5 = 1e-7, 1e-5
+    scalars = dict(SCALARS, a3=0.0, c3=0.0, c5=0.0, c7=0.0, c3_g4=0.0, c5_g4=0.0, c7_g4=0.0,
+                   c3_g2=0.0, c5_g2=0.0, c7_g2=0.0, tau3_gate=tau3, tau5_gate=tau5)
+    params = tmp_path / "p.mem"
+    extract.write_params(params, scalars, table(), "test")
+    tb = tmp_path / "tb.sv"
+    tb.write_text(run.TB)
+    vvp = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "model/bridge_afe.sv"), str(tb)],
+                   check=True)
+    out = tmp_path / "tone.txt"
+    args = dict(mode="tone", code=16, chop=0, v=8e-3, f=2.5e3, tstep=0, trec=0.99e-3, tend=5e-3)
+    subprocess.run(["vvp", "-n", str(vvp), f"+bridge_afe_params={params}", f"+out={out}"]
+                   + [f"+{k}={v}" for k, v in args.items()], capture_output=True, check=True)
+    t, (v,) = read_wrdata(out, 1, t_end=5e-3)
+    _, ratio = extract.tone_harmonics(t, v, 2.5e3, 1e-3, 10)
+
+    # phasors of sin(h w t): x^3 and x^5 at 3w, x^5 at 5w
+    w0, w = 2 * np.pi * F0, 2 * np.pi * 2.5e3
+    d = lambda s: s * s + s * w0 / Q + w0 * w0  # noqa: E731
+    s1 = 1j * w
+    y = w0 * w0 * H0 * A * 8e-3 / d(s1)
+    v1 = Q * w0 * (H0 * A * 8e-3 - y) / s1
+    harm = {3: lambda x: -(tau3 * x ** 3 / 4 + 5 * tau5 * x ** 3 * abs(x) ** 2 / 16),
+            5: lambda x: tau5 * x ** 5 / 16}
+    for h, k in ((3, 1), (5, 3)):
+        s = 1j * h * w
+        out_h = -(4 * w0 / Q) * s * harm[h](y)
+        node1_h = -(w0 / 3) * s * harm[h](v1)
+        expected = abs((s * out_h + w0 * node1_h) / d(s)) / abs(y)
+        # HD3 mixing back into HD5 is left out: 1% here
+        assert ratio[k] == pytest.approx(expected, rel=0.02)
+
+
 @pytest.mark.parametrize("cut", [None, 0.97])
 def test_model_without_its_parameters_stops(tmp_path, cut):
     params = tmp_path / "p.mem"
@@ -297,3 +479,11 @@ def test_model_without_its_parameters_stops(tmp_path, cut):
         params.write_text(text[:int(cut * len(text))])
     done = xmodel(tmp_path, params)
     assert done.returncode != 0 and "FATAL" in done.stdout + done.stderr
+
+
+def test_model_without_a_law_word_stops(tmp_path):
+    params = tmp_path / "p.mem"
+    extract.write_params(params, SCALARS, table(), "test")
+    drop_word(params, "c5_g2")
+    done = xmodel(tmp_path, params)
+    assert done.returncode != 0 and "missing or garbled" in done.stdout + done.stderr

@@ -176,7 +176,9 @@ def test_biquad_fit_known():
 
 # --- the stream bench on the model (Icarus) ---
 
-SCALARS = {"a": 24.803, "a3": 0.0, "vos": 0.0, "s": 0.0083, "vres": 0.0, "c3": 0.0, "c5": 0.0}
+SCALARS = {"a": 24.803, "a3": 0.0, "vos": 0.0, "s": 0.0083, "vres": 0.0, "c3": 0.0, "c5": 0.0,
+           "c7": 0.0, "c3_g4": 0.0, "c5_g4": 0.0, "c7_g4": 0.0, "c3_g2": 0.0, "c5_g2": 0.0,
+           "c7_g2": 0.0, "tau3_gate": 0.0, "tau5_gate": 0.0}
 H0, F0, Q = 0.99922, 11296.7, 0.6988
 
 
