@@ -745,6 +745,65 @@ DC that the filter makes from the chopper ripple at its input as well as its sta
 The term that sets it is G1's and G3's own offset current over G (doc/design.md, lpf and
 gm_cell).
 
+THD on transistors and on the model
+-----------------------------------
+
+benches/thd_chain.sp (``make thd_chain``) drives the chopped chain on the drawn core and filter
+with the model bench's tone: 2.5 kHz, 16 mV peak to peak from the bridge, code 16, 950 us, the
+last two periods analysed by the model bench's own routine (benches/thd_post.py). It ran at the
+five corners with ``signoff sim`` on the circuit of 03676ef, which the later commits did not
+change. The model's figures are its thd row: before, with G2 and G4 linear (CI run of 9af746c),
+and after, with G2's and G4's laws and the cells' gate charge (doc/design.md, model), from
+``signoff sim`` on 976a5b5's model (the CI run named in the README repeats them).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 20 20 20
+
+   * - corner
+     - transistors: THD / HD2 / HD3 (dBc)
+     - model before (dBc)
+     - model after (dBc)
+     - after minus transistors (dB)
+   * - tt
+     - -63.91 / -80.40 / -78.70
+     - -67.26
+     - -64.65
+     - -0.74
+   * - ss_hot
+     - -58.56 / -77.36 / -59.14
+     - -59.33
+     - -58.73
+     - -0.17
+   * - ss_cold
+     - -55.57 / -86.32 / -56.08
+     - -61.02
+     - -55.35
+     - +0.22
+   * - ff_hot
+     - -61.31 / -67.85 / -66.43
+     - -62.23
+     - -61.08
+     - +0.23
+   * - ff_cold
+     - -59.65 / -81.37 / -61.68
+     - -62.75
+     - -59.71
+     - -0.06
+
+Before, the model was up to 5.5 dB optimistic (ss_cold). Runs on the helper's scratch
+configurations found why, corner by corner. The filter sets the THD: lpf alone with a clean
+196 mV tone reads -55.96 dBc at ss_cold and -59.69 at ff_cold, the unchopped chain -55.76 and
+-59.44. G2 and G4 carry the output's full swing, and with their laws alone (quintic) ss_cold and
+ff_cold stayed 1.1 and 1.6 dB apart. The rest was a third-order term that grows with frequency:
+the input pairs' gate charge (G2 alone: 0.705 pF, its third-harmonic current -84 dBc at 2.5 kHz
+and -78 at 5 kHz at ss_cold), which matters because G2's and G4's distortion currents largely
+cancel on C2. At tt the transistors' THD is set by HD5 and HD7 (-64.8 and -73.7 dBc, HD3
+-78.7), which a seventh-order term in each law now carries; at ss_cold HD3 sets it. Two things
+remain: at ff_hot the agreement is two errors that offset (the chain's HD2 of -67.8 dBc comes
+from the chopping, the unchopped chain reading -85.3, and the model's filter alone reads HD3 1.4
+dB high), and at tt the model lacks HD2 and HD9 (about -80 dBc each). Neither is traced.
+
 The model, the logic and the planted faults
 -------------------------------------------
 

@@ -493,23 +493,49 @@ y = v(outp) - v(outn). The chopper sign is m = +1 in phase A (clk high, or chop_
 - s = 1 - A_chop/A, where A_chop is the mean of con - cop over four whole periods, 40 to 60 us,
   in two 60 us runs at +-5 mV: 0.83 % at tt. vos is phase A's mean less phase B's over 2A
   (1.3 uV), and vres is the two runs' mean over A (-2.1 uV). Both are systematic only at a corner.
-- Filter: y'' + (w0/Q) y' + w0^2 y = w0^2 H0 g(vd), built as C1: z' = w0 (H0 g(vd) - g(y)) and
-  C2: y' = w0 (z - y/Q), where g(x) = x (1 + c3 x^2 + c5 x^4) is the law of G1 and G3. They are
-  the same k = 3 cell, so g cancels at DC (the lpf's DC cubic is -0.002 /V^2), and what is left is
-  G1 on the chopped input against G3 on the smooth output (review R2, and the filter's THD).
+- Filter: y'' + (w0/Q) y' + w0^2 y = w0^2 H0 vd, built as
+  C1: z' = w0 (H0 g1(vd) - g1(y) - qg(v1)'/3) and C2: y' = w0 (g4(v1) - g2(y) - 4 qg(y)')/Q,
+  where g(x) = x (1 + c3 x^2 + c5 x^4 + c7 x^6) is each cell's law with its own coefficients, and
+  qg is the gates' charge below. G1 and G3 are the same k = 3 cell, so g1 cancels at DC (the
+  lpf's DC cubic is -0.002 /V^2), and what is left is G1 on the chopped input against G3 on the
+  smooth output (review R2, and the filter's THD). G4 and G2 (k = 1) carry the output's full
+  swing, and their distortion currents on C2 largely cancel. Each law takes its own cell's
+  input. Node 1's voltage is v1 = Q z, because with G2 = G4 the second integrator is
+  C2 y' = G4 (v1 - y) and w0/Q = G2/C2. At 2.5 kHz node 1 swings |1 + j f Q/f0| = 1.013 (tt) to
+  1.018 (ss_cold) times the output, and lpf alone on transistors gave 1.0184 at ss_cold.
   Semi-implicit Euler keeps |H| within 0.05 % of the continuous pair to 10 kHz (0.16 % at 20 kHz).
+- Gate charge: the input pairs of G4 (on node 1) and of G3 and G2 (on the output, four k = 1
+  cells' worth) load their nodes with about 0.66 pF a k = 1 cell, differential, which grows with
+  the swing. Its linear part is in f0 and Q. The rest, over G, is
+  qg(x) = x^3 (tau3_gate + tau5_gate x^2). Its current grows with frequency, so no DC law can
+  stand in for it. It moves the model's THD by 0.5 to 1.1 dB, up at the cold corners and down at
+  tt and the hot ones.
 - H0, f0 and Q for N = 0 to 31: the .ac magnitude of lpf with bias_dac (lpf_fixture, rsrc 1 kOhm)
   up to 3 fc, fitted by least squares on log |H|. The fitted fc lies within 0.2 % of the record's
   -3 dB point. At tt, fc runs 5.71 / 11.16 / 16.18 kHz at N = 0 / 16 / 31, Q 0.695 to 0.702 (the
   magnitude's; lpf_ac's phase-based Q is 0.708), and H0 0.9993 to 0.9991.
-- c3 and c5: G1 alone (k = 3, on its own bias_dac, vtune and cm1 copied from the filter, outputs
-  held at node 1's common mode), at code 16, fitted over +-0.2 V, the THD tone's swing at G1:
-  c3 = 0.254 /V^2 and c5 = -4.52 /V^4. The law is not polynomial: i/x rises 0.6 % to 0.16 V,
-  then falls.
-- At tt the model's chopped DC gain is 24.5776 against the chain's 24.5857 (0.033 %; the
+- The cells' laws: G1 alone (k = 3, on its own bias_dac, vtune and cm1 copied from the filter,
+  outputs held at node 1's common mode), and G4 and G2 alone (k = 1, on that bias_dac's itail4
+  and itail2, cmc copied from cm2, outputs held at the output's common mode, G4's input at node
+  1's common mode and G2's at the output's), swept at code 16 to +-0.32 V. Each law is fitted at
+  the tone's amplitude at its input, computed from the chopped gain and the biquad at code 16
+  (at tt 196.8 mV at G1, 196.2 mV at the output, 198.8 mV at node 1). The sweep is read through
+  a cubic spline at that amplitude times sin(theta), theta uniform, so the fitted polynomial has
+  the sweep's own HD3, HD5 and HD7 for that tone. The laws are not polynomial, and c7 is needed:
+  without it the model's HD7 sat near -120 dBc against the transistors' -72 to -79 dBc. At tt
+  G1 has c3 = 0.439 /V^2, c5 = -15.5 /V^4 and c7 = 166 /V^6, and G4's and G2's coefficients lie
+  within 5 % of G1's.
+- tau3_gate and tau5_gate: G2 alone in the same run, its gate current at 2.5 kHz (one .ac point)
+  at 25 inputs from -0.24 to 0.24 V, integrated to a charge and fitted as a law at the output's
+  swing (order 5). The capacitance has a cusp at 0 V (0.6603 pF, and 0.6628 pF at +-20 mV at tt),
+  so the charge is fitted, not the capacitance. At tt C0 = 0.663 pF (170.6 ns of G) and
+  q = C0 x (1 + 0.647 x^2 - 3.46 x^4). A transient of G2 alone driven with a 196 mV tone at
+  ss_cold gave the same third harmonic of gate current as this law (4.95e-13 against
+  4.92e-13 C/V^3 as an effective cubic), and 2 % more at 5 kHz.
+- At tt the model's chopped DC gain is 24.5824 against the chain's 24.5865 (0.017 %; the
   reference starts unchopped and is within +-0.04 % at 40 to 60 us). Unchopped, the figures
-  are 24.7838 against 24.7839. THD on the model is -66.4 dBc; lpf alone in ngspice with the same
-  tone at G1 gives -63.7 dBc.
+  are 24.7872 against 24.7846. THD on the model is -64.65 dBc against -63.91 dBc on transistors
+  (thd_chain); the comparison at every corner is in doc/design_review.rst.
 
 ## Benches (benches/)
 
@@ -796,10 +822,14 @@ as it is: its timing sets the offset row.
 - model/run.py runs three decks at the corner: chain_dc (the unchopped chain's DC sweep: A, a3
   and the offset at the OTA outputs, and the unchopped DC gain), chain_tran (the chopped chain at
   +-5 mV, 60 us each: the settling loss s, the offsets and the chopped DC gain, which is the
-  model's reference), and lpf (.ac at codes 0 to 31, and G1 alone swept at code 16). It writes
-  the parameter file, runs the model in Icarus (a DC step, chopped and not, and a 2.5 kHz tone of
-  16 mV pp) and prints gain_err_pct and thd_dbc. model/stream.py feeds the model one sample a
-  50 ns step as IEEE doubles, 16 hex digits a line.
+  model's reference), and lpf (.ac at codes 0 to 31, G1, G4 and G2 alone swept at code 16, and
+  G2's gate capacitance at 25 inputs).
+  It writes the parameter file, runs the model in Icarus (a DC step, chopped and not, and a
+  2.5 kHz tone of 16 mV pp) and prints gain_err_pct and thd_dbc. model/stream.py feeds the
+  model one sample a 50 ns step as IEEE doubles, 16 hex digits a line.
+- thd_post.py analyses the last two tone periods of thd_chain (150 to 950 us) with the model
+  bench's own routine (model/extract.py, tone_harmonics) and prints thd_dbc, hd2_dbc, hd3_dbc
+  and the tone's gain.
 - model/longnoise.py builds the chopped amplifier's input noise from the noise bench's unchopped
   spectrum (run 3 of the noise deck, 10 Hz to 2 MHz) as the output chopper leaves it: at
   baseband f, the sum over odd k up to 9 of (2/(pi k))^2 (S(|f - k fclk|) + S(f + k fclk)),
