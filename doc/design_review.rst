@@ -291,7 +291,9 @@ Findings
      - serious
      - each figure made once (R38)
      - CI's summed time in the README
-     - open with R34; 8,339 s and 23.5 minutes with the filter drawn (CI run of 9af746c)
+     - open: 8,339 s and 23.5 minutes with the filter drawn (CI run of 9af746c), then 13,380 s
+       and 36.0 minutes after the review's repairs (CI run of a355b93), over the budget
+       (signoff/pending, review:ci_time)
    * - R36
      - the whole macro's flat extraction would lose the inner names that the benches probe
      - serious
@@ -791,8 +793,9 @@ and after, with G2's and G4's laws and the cells' gate charge (doc/design.md, mo
      - -59.71
      - -0.06
 
-Before, the model was up to 5.5 dB optimistic (ss_cold). Runs on the helper's scratch
-configurations found why, corner by corner. The filter sets the THD: lpf alone with a clean
+Before, the model was up to 5.5 dB optimistic (ss_cold). Runs on scratch configurations
+outside the project (``signoff sim`` of lpf alone and of the unchopped chain with the same tone,
+and of G2 alone) found why. The filter sets the THD: lpf alone with a clean
 196 mV tone reads -55.96 dBc at ss_cold and -59.69 at ff_cold, the unchopped chain -55.76 and
 -59.44. G2 and G4 carry the output's full swing, and with their laws alone (quintic) ss_cold and
 ff_cold stayed 1.1 and 1.6 dB apart. The rest was a third-order term that grows with frequency:

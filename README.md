@@ -29,8 +29,12 @@ that signoff's lock check ran), the first with the filter drawn. It ended SIGNOF
 five configurations: bridge_afe (lock, 28 of 28 rows, the three planted faults caught), lpf
 (lock, DRC, LVS, extraction and the cutoff row on the drawn filter), and chop_in, ota_fc and rfb
 (lock, DRC, LVS, extraction, their row; rfb's run caught the layout fault); 132 tests passed.
-signoff/pending holds the design-review finding R2, the command benches' init, and the three
-parts not drawn yet (chop_out, bias_dac and the macro's top level). Offset and ripple are
+The run of `bash .ci/run` on a clean clone of a355b93 (the review's repairs: the command
+benches under signoff's init, the trim's 10 mV tone, the model's G2 and G4 laws; 2026-12-25,
+01:30 to 02:06, empty HOME, beside the project) ended SIGNOFF PASS on all five configurations
+again, with 150 tests passed, every row's figure the same except the four marked "CI of
+a355b93", but over CI's time budget (below). signoff/pending holds the design-review finding R2,
+CI's time, and the three parts not drawn yet (chop_out, bias_dac and the macro's top level). Offset and ripple are
 signoff's statistic over the samples (mean +- 3 sigma, mean + 3 sigma). "layout" means the chain
 ran on the extracted chop_in, ota_fc, rfb and lpf, with parallel fingers merged
 (layout/extract.tcl), and bias_dac and chop_out as schematics; stb_lpf and pm_level break the
@@ -54,9 +58,9 @@ real-number model against the chain at the same corner.
 | common-mode error after power-up from zero, then code 31 loaded (mV) | <= 50 | 1.91 | ff_hot | 1.07 to 1.91 | layout | met |
 | own: tuning-loop error after power-up, code 31 (mV) | <= 10 | 1.29 | ss_cold | 0.29 to 1.29 | layout | met |
 | own: OTA DC gain loaded by rfb (dB) | >= 86 | 89.5 | ss_hot | 89.5 to 103.3 | layout | met |
-| cutoff error after the trim (%), trim measurements | <= 10, <= 6 | 1.82, 5 | ss_hot, ss_cold | 0.87 to 1.82 | layout | met |
-| model against the chain on DC gain (%) | <= 1.5 | 0.0225 | ss_cold | 0.0062 to 0.0225 | model | met |
-| THD, 2.5 kHz, 16 mV pp, on the model (dBc) | <= -50 (stretch) | -59.33 | ss_hot | -67.26 (tt) to -59.33 | model | met |
+| cutoff error after the trim (%), trim measurements | <= 10, <= 6 | 1.86, 5 | ff_hot, ff_cold | 0.87 to 1.86 (CI of a355b93) | layout | met |
+| model against the chain on DC gain (%) | <= 1.5 | 0.0246 | ss_hot | 0.0092 to 0.0246 (CI of a355b93) | model | met |
+| THD, 2.5 kHz, 16 mV pp, on the model (dBc) | <= -50 (stretch) | -55.35 | ss_cold | -64.65 (tt) to -55.35 (CI of a355b93; on transistors -63.91 to -55.57, doc/design_review.rst) | model | met |
 | afe_ctrl bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | three seeds, 4000 loads each, around the model | logic | met |
 | afe_ctrl flow: violations; setup / hold slack, 5% derate (ns) | 0; >= 0 | 0; 2497.5 / 0.16 | slow / fast Liberty | | flow | met |
 | own: afe_ctrl in the chain, word at the pins after a load (step; power-up) | 15; 63 | 15; 63 | every corner | 15; 63 | layout | met |
@@ -105,6 +109,17 @@ step record of the CI run of 9af746c; the datasheet's other plots come from the 
 ![step at tt](doc/plots/step_tt.png)
 
 ## CI time
+
+The CI run of a355b93 took 36.0 minutes (01:30:11 to 02:06:09) and 13,380 s summed, over the
+budget of 30 minutes and 10,000 s: offset 3,968 s, ripple 3,360, step 1,785, model 1,683,
+powerup 899, trim 455 and 251 (lpf), noise 311, the rest 668. The model bench grew by 1,089 s
+against the run of 9af746c: signoff's init makes every point of its DC sweep take gmin stepping,
+and it now also sweeps G4 and G2 alone and reads G2's gate capacitance at 25 inputs. The chain
+transients, whose decks and netlists did not change, took 1.4 to 1.7 times their time in the
+run of 9af746c (offset 3,968 against 2,423 s), which is more than the quarter seen between runs
+before; the machine ran nothing else that we started. The budget is open on signoff/pending
+(doc/failures.md). The table below is the run of 9af746c, the last inside it.
+
 
 The CI run of 9af746c took 23.5 minutes (22:24:10 to 22:47:41) on the 8-core machine with
 nothing else running: bridge_afe's `signoff run` with its rows 1,069 s and its planted faults

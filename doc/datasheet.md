@@ -44,7 +44,9 @@ slow corners at 1.62 V with resistors and capacitors high, fast at 1.98 V with t
 ## Results
 
 All figures: the CI run of commit 9af746c (`bash .ci/run` with CI=true on a clean clone,
-2026-12-24, SIGNOFF PASS on all five configurations), worst over the five corners. "layout"
+2026-12-24, SIGNOFF PASS on all five configurations), worst over the five corners, except those
+marked "CI of a355b93" (the same command after the review's repairs, also SIGNOFF PASS on all
+five; the other rows read the same there). "layout"
 means the chain ran on the extracted chop_in, ota_fc, rfb and lpf with bias_dac and chop_out as
 schematics; "schematic" that the bench breaks the filter's loops on the schematics of gm_cell
 and tune_amp; "model" the real-number model against the chain at the same corner; "logic" and
@@ -61,13 +63,14 @@ and tune_amp; "model" the real-number model against the chain at the same corner
 | OTA phase margin, differential / common mode (deg) | >= 60 | 65.6 / 63.8 worst (ff_cold) | layout |
 | supply current at tt, bridge excluded, code 31 (uA) | <= 800 | 526.4 | layout |
 | step settling to 5% (us) | <= 200 | 37.8 to 52.1 (tt 43.7) | layout |
-| cutoff after the trim at 27 C, over -40 and 105 C (%) | <= 10 | 1.82 worst (ss), 1.76 at ff, 0.87 at tt | layout |
+| cutoff after the trim at 27 C, over -40 and 105 C (%) | <= 10 | 1.86 worst (ff), 1.77 at ss, 0.87 at tt (CI of a355b93, 10 mV trim tone) | layout |
 | trim measurements | <= 6 | 5 | layout |
 | filter loops' phase margin (deg) | >= 60 | 62.6 worst (ff_hot) | schematic |
 | Vref level loop phase margin (deg) | >= 60 | 76.5 worst (ss_hot) | schematic |
 | common-mode error after power-up, then code 31 loaded (mV) | <= 50 | 1.91 worst | layout |
-| model against transistors on DC gain (%) | <= 1.5 | 0.0062 to 0.0225 (ss_cold) | model |
-| THD, 2.5 kHz, 16 mV pp at the input (dBc) | <= -50 (stretch) | -59.33 worst (ss_hot), -67.26 at tt | model |
+| model against transistors on DC gain (%) | <= 1.5 | 0.0092 to 0.0246 (ss_hot; CI of a355b93) | model |
+| THD, 2.5 kHz, 16 mV pp at the input (dBc) | <= -50 (stretch) | -55.35 worst (ss_cold), -64.65 at tt (CI of a355b93) | model |
+| THD of the same tone on transistors (dBc; a design-review run, not a row) | | -55.57 worst (ss_cold), -58.56 ss_hot, -59.65 ff_cold, -61.31 ff_hot, -63.91 tt | layout |
 | afe_ctrl bench failures, reset unknowns | 0, 0 | 0, 0 (three seeds, 4000 loads each) | logic |
 | afe_ctrl flow: violations, setup / hold slack (ns) | 0, >= 0 | 0, 2497.5 / 0.16 | flow |
 | afe_ctrl in the chain: word at the pins after a load, step / power-up | 15 / 63 | 15 / 63 at every corner | layout |
