@@ -184,3 +184,6 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 | Under signoff's init the model bench's DC sweep took 119 s at tt (18 s before); Newton failed from the previous point at every point, and a 0.25 mV step failed as often as a 1 mV one | not traced; only the init differs (ngbehavior=hsa), and the earlier session's KLU, itl2, rshunt and ideal stand-ins did not change it | the init kept (afe/spice.py refuses to run without it) and the sweep at 2 mV steps, 16 points: 82 s, the same A, a3 and model figures at tt |
 | The trim's r read 0.4 to 1.45% above the .ac ratio at the same code and netlist (+0.78% at tt, +1.45% at ff) | the tone's level: the filter's G rises with signal level; the fit window, settling, DC window, source resistance, step and init moved r by under 0.03% | the tone at 10 mV (at most 0.18% high), the DC steps kept at 0.1 V; a known-answer test with a level-dependent Gm-C model fitted to ff (tests/test_trim_measure.py) |
 | CI's time over budget after the repairs: 13,380 s summed and 36.0 minutes (CI run of a355b93), against 10,000 s and 30 minutes (8,339 s and 23.5 minutes on 9af746c) | the model bench +1,089 s (gmin stepping at each DC point under signoff's init, and the new G4, G2 and gate-capacitance sweeps); the unchanged chain transients 1.4 to 1.7 times their earlier time, not traced | open (attempt 1): the model's new sweeps to be made cheaper (fewer gate points, one .ac sweep), and CI to be re-run on an idle machine to separate the machine's share; on signoff/pending |
+| The model's THD with G2's and G4's laws added (quintic fits) stayed 1.1 dB (ss_cold) and 1.6 dB (ff_cold) from the transistors' | a third-order term that grows with frequency was missing: the input pairs' gate charge, which G2's and G4's mostly cancelling currents leave exposed (G2 alone: its third-harmonic gate current -84 dBc at 2.5 kHz, -78 at 5 kHz, ss_cold) | the gates' charge past its linear part in the model (tau3_gate, tau5_gate), and a seventh-order term in each law for HD7: within 0.74 dB at every corner |
+| The model bench's first run with the gate charge stopped on "sweep is not smooth" (tt) | the gate capacitance has a cusp at 0 V (0.6603 pF against 0.6628 pF at +-20 mV), which a fit of the capacitance cannot follow | the charge is integrated from the .ac points and fitted instead (extract.charge_law) |
+| With the model's new scalar words, the logic bench would have failed in CI: its parameter writer (tb/model_params.py) still wrote seven words, and write_params refused the file | the parameter file's layout changed in model/extract.py and model/bridge_afe.sv, and the logic bench's own writer was not in the same change | tb/model_params.py writes the new words as zeros (a355b93); the CI run started before the fix was stopped, and the run of a355b93 gave the logic bench 0 failures |
