@@ -1,14 +1,20 @@
-stb: ota_fc closed by rfb as in the chain, DM and CM loop gains
+stb: ota_fc closed by rfb as in the chain and loaded by its next stage, DM and CM loop gains
 
 vdd vdd 0 {vdd}
-* CMFB reference; ac stimulus for the CM run only
-vcm vcm 0 dc {vdd/2} ac {acm}
+.param adm=0 aim=0 acm=0 code=16
 * bridge common mode (the bridge is excited from the supply: vdd/2)
 vbr br 0 {vdd/2}
-Bib ibias 0 I = 10u*(temper + 273.15)/300.15
-.param adm=0 aim=0 acm=0
 
 .include benches/leaves.inc
+
+* bias_dac as in the chain: the 1 uA PTAT reference, code 16, ibias_ota and vcm for the OTA,
+* the tail currents, itune, iv and vcm for lpf
+Biref 0 iref I = 1u*(temper + 273.15)/300.15
+Riref iref 0 50meg
+.include benches/trim_word.inc
+Xdac vdd 0 iref trim4 trim3 trim2 trim1 trim0 itune itail1 itail2 itail3 itail4 itail5 iv ibias vcmd bias_dac
+* the OTA's CMFB reference is bias_dac's vcm; ac stimulus for the CM run only
+vcm vcm vcmd dc 0 ac {acm}
 
 * bridge source 175 ohm + chop_in Ron ~60 ohm, per side
 rsp br ip 235
@@ -24,9 +30,35 @@ vyn outn mn dc 0 ac {-adm}
 iip 0 mp dc 0 ac {aim}
 iin 0 mn dc 0 ac {-aim}
 
-* chop_out and G1 gate load, per side
-clp outp 0 1p
-cln outn 0 1p
+* the next stage as in cells/bridge_afe.spice: chop_out held in phase A (clk high, chop_en
+* high) into lpf, 10 pF on each filter output, and the top level's wire load estimates
+vclk clk 0 {vdd}
+vclkb clkb 0 0
+ven chop_en 0 {vdd}
+Xcout vdd 0 clk clkb chop_en outp outn cop con chop_out
+Xlpf vdd 0 con cop fop fon vcmd itune itail1 itail2 itail3 itail4 itail5 iv lpf
+Clp fop 0 10p
+Cln fon 0 10p
+Cw_cip ip 0 30f
+Cw_cin in 0 30f
+Cw_vgp vgp 0 20f
+Cw_vgn vgn 0 20f
+Cw_aop outp 0 50f
+Cw_aon outn 0 50f
+Cw_cop cop 0 60f
+Cw_con con 0 60f
+Cw_vcm vcmd 0 100f
+Cw_bias ibias 0 50f
+Cw_itn itune 0 60f
+Cw_iv iv 0 60f
+Cw_it1 itail1 0 60f
+Cw_it2 itail2 0 60f
+Cw_it3 itail3 0 60f
+Cw_it4 itail4 0 60f
+Cw_it5 itail5 0 60f
+
+* KLU: the same margins as the default solver on the drawn filter, in about 60% of the time
+.options klu
 
 .control
 set num_threads=1

@@ -111,8 +111,10 @@ XMP4a  o1p vbpc c3p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd
 XMP4b  o1n vbpc c3n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * ---- stage 2 ------------------------------------------------------------------------------
-* PMOS-lvt common source, 70 uA: gm2 ~ 0.8 mS puts the output pole near 90 MHz with ~1.3 pF
-* load; lvt at L = 1 puts o1 = vdd - Vsg mid-way between the NMOS and PMOS cascode limits
+* PMOS-lvt common source, 70 uA: gm2 ~ 0.8 mS against the output's load, ~1.3 pF of rfb, the
+* CM sense and wires, plus chop_out and G1's three gates (~3.4 pF behind ~2.3 k at 6 MHz): an
+* output pole near 25 MHz, which Rz's zero takes out; lvt at L = 1 puts o1 = vdd - Vsg mid-way
+* between the NMOS and PMOS cascode limits
 XMP5a  vop o1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 XMP5b  von o1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 * NMOS sinks 70 uA: 7 unit fingers over 1/7 of the unit resistor (2.14 k, one wide segment),
@@ -121,15 +123,15 @@ XMN5a  vop vbn s5a vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=7 ad=4.64 as=4.64 pd=
 XMN5b  von vbn s5b vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XRN5a  s5a vss vss sky130_fd_pr__res_high_po w=5.73 l=36.7
 XRN5b  s5b vss vss sky130_fd_pr__res_high_po w=5.73 l=36.7
-* Miller compensation, 0.51 pF: DM loop crossover ~ 7 MHz at beta ~ 1/25.5 (GBW ~ 190 MHz),
-* chopper-edge settling tau ~ 21 ns
+* Miller compensation, 0.51 pF: DM loop crossover ~ 6.5 MHz at beta ~ 1/25.5 with the chain's
+* load (GBW ~ 170 MHz), chopper-edge settling tau ~ 25 ns
 XCca   o1p zp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCcb   o1n zn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* Rz ~ 5.3 k (> 1/gm2 ~ 1.2 k): LHP zero near 70 MHz lifts the CM loop's phase; kept small
-* enough that the high-frequency DM loop gain (Cf raises beta there) stays below -5 dB
-* beside Cc in the stage-2 n-well: body on vdd
-XRza   zp vop vdd sky130_fd_pr__res_high_po w=1.41 l=22
-XRzb   zn von vdd sky130_fd_pr__res_high_po w=1.41 l=22
+* Rz ~ 16 k ~ (1 + C_load/Cc)/gm2: the LHP zero (~20 MHz) sits on the loaded output pole and
+* lifts the CM loop's phase too; the high-frequency DM loop gain (Cf raises beta there) stays
+* below -14 dB. Beside Cc in the stage-2 n-well: body on vdd
+XRza   zp vop vdd sky130_fd_pr__res_high_po w=1.41 l=68
+XRzb   zn von vdd sky130_fd_pr__res_high_po w=1.41 l=68
 
 * ---- CMFB: resistive CM sense, one undegenerated pair, lag-lead split mirror ---------------
 * The output CM error is the stage-1 current error at the folding nodes (mismatch of the

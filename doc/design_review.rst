@@ -52,7 +52,7 @@ Findings
      - serious
      - Cf (MIM) across each Rf; Rin 253 um^2
      - stb, rows pm_dm and pm_cm at five corners; ota_fc configuration on the drawn block
-     - met: with ota_fc and rfb both drawn, stb gives pm_dm 65.6 to 75.1 and pm_cm 63.8 to 71.7 deg (worst ff_cold; a configuration of bridge_afe with the three layout keys, before the new filter, which stb does not include)
+     - met: figures under R40
    * - R5
      - the step bench would divide by a nominal 5 mV at 1.62 and 1.98 V
      - serious
@@ -388,6 +388,12 @@ Findings
        the old tone, 0.13% with the new); trim at five corners on the drawn filter
      - met: at most 0.18% (ff, code 9) against the 0.3% asked, from runs of the trim's decks
        at the trimmed codes on 8ae647c; CI figures in the README
+   * - R40
+     - 1 pF a side stood in for chop_out and lpf; with them, pm_dm read 57.4 deg at ff_hot
+     - moderate
+     - Rz 16 k (was 5.3 k)
+     - stb with chop_out and lpf, five corners
+     - met (README)
 
 Operating points
 ----------------

@@ -151,17 +151,17 @@ lappend rows [list n3 {psub hi} 0.7 10.7 [list \
 # input pair: ABABAB over BABABA, dummies at the row ends
 lappend rows [list pa {} 0.7 13.2 [list $DM $A $B $A $B $A $B $DM]]
 lappend rows [list pb {ntail lo} 0.7 13.2 [list $DM $B $A $B $A $B $A $DM]]
-# stage 2 with its Rz (4 segments of 5.5 = 22, in the n-well) and Miller caps, PMOS cascodes,
+# stage 2 with its Rz (4 segments of 17 = 68, in the n-well) and Miller caps, PMOS cascodes,
 # vbpc diode, CMFB pair interdigitated
-set p2 [list {mos sky130_fd_pr__pfet_01v8_lvt 18 1 2 vop o1p vdd} {skip 0.8} {res 1.41 5.5 4 3.0 zp vop} \
-    {cap 16 o1p zp} {cap 16 o1n zn} {res 1.41 5.5 4 3.0 zn von} \
+set p2 [list {mos sky130_fd_pr__pfet_01v8_lvt 18 1 2 vop o1p vdd} {skip 0.8} {res 1.41 17 4 3.0 zp vop} \
+    {cap 16 o1p zp} {cap 16 o1n zn} {res 1.41 17 4 3.0 zn von} \
     {mos sky130_fd_pr__pfet_01v8_lvt 18 1 2 von o1n vdd} {mos sky130_fd_pr__pfet_01v8 10 0.5 2 ibias vbpc rp} {mos sky130_fd_pr__pfet_01v8 10 0.5 12 vbn vbpc rp1} \
     {mos sky130_fd_pr__pfet_01v8 10 0.5 24 tail vbpc tt1} {mos sky130_fd_pr__pfet_01v8 10 0.5 2 o1p vbpc c3p} \
     {mos sky130_fd_pr__pfet_01v8 10 0.5 2 o1n vbpc c3n} {mos sky130_fd_pr__pfet_01v8 2 1 1 vbpc vbpc vdd}]
 foreach k {1 2 3 4 5 6} {
     lappend p2 {mos sky130_fd_pr__pfet_01v8_lvt 10 0.5 2 cx vcms sc} {mos sky130_fd_pr__pfet_01v8_lvt 10 0.5 2 cy vcmr sc}
 }
-lappend rows [list p2 {ntail lo nvdd hi} 0.7 18.7 $p2]
+lappend rows [list p2 {ntail lo nvdd hi} 0.7 21.6 $p2]
 # PMOS unit sources (w = 20, l = 2) on ibias
 lappend rows [list p1 {nvdd lo nvdd hi} 0.7 20.7 [list \
     {mos sky130_fd_pr__pfet_01v8 20 2 2 c3p ibias vdd} {mos sky130_fd_pr__pfet_01v8 20 2 2 rp ibias vdd} \

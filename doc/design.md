@@ -79,7 +79,10 @@ ff_cold) is the coupling of neighbouring p and n units, 1.35 fF a pair at minimu
 ## ota_fc (cells/ota_fc.spice, layout/ota_fc.tcl)
 
 - Stage 1: PMOS-lvt input pair into NMOS folding sinks, NMOS and PMOS cascodes. Stage 2: class-A
-  PMOS-lvt common source per side with an NMOS sink, Miller Cc + Rz per side.
+  PMOS-lvt common source per side with an NMOS sink, Miller Cc + Rz per side (0.51 pF, ~16 k).
+  The output drives rfb, the CM sense and, through chop_out, G1's three input pairs: ~1.3 pF
+  plus ~3.4 pF behind ~2.3 k at the 6.5 MHz crossover, so the output pole sits near 25 MHz.
+  Rz ~ (1 + C_load/Cc)/gm2 puts the LHP zero on it; Cc sets the DM crossover.
 - CMFB: the output CM is sensed by resistors against vcm through an equal network into one
   undegenerated PMOS-lvt pair, whose current steers part of the folding sinks through a lag-lead
   split mirror. Both stages sit inside the CM loop, compensated by the same Miller capacitors.
@@ -92,7 +95,7 @@ ff_cold) is the coupling of neighbouring p and n units, 1.35 fF a pair at minimu
   the layout can be a common centroid in two rows. nf = 4 would put the finger centres off the
   5 nm grid. stb, ota_ol and noise did not move from the five-instance pair by more than 0.13 deg.
 
-Layout, 203 x 299 um (the plan said about 220 x 160; the resistor arrays take most of it). Rows,
+Layout, 203 x 302 um (the plan said about 220 x 160; the resistor arrays take most of it). Rows,
 bottom to top: the CM-sense and Rf poly resistors with their MIM caps above them; the degenerated
 NMOS units, each over its own resistor, the reference units interleaved with the folding sinks;
 the undegenerated NMOS units; Rz and the NMOS cascodes; the input pair ABABAB over BABABA with a
@@ -625,9 +628,11 @@ and cells. The notes below hold what a reader of a deck needs and the deck does 
   the output less its one-period running mean over the last four periods (37.5 to 57.5 us), so
   the filter's settling from the unchopped operating point stays out of the figure (design
   review S6). The ripple is the OTA's chopped offset left by the filter, so it needs mismatch.
-- stb: the amplifier as in the chain with both choppers in phase A (235 ohm a side from vdd/2 for
-  the bridge and chop_in, 1 pF a side for chop_out and the G1 gates), on an ideal PTAT ibias.
-  The DM loop is broken at the OTA's output pins by Tian's method, injected antisymmetrically;
+- stb: the amplifier as in the chain with both choppers in phase A: 235 ohm a side from vdd/2 for
+  the bridge and chop_in; on the output, rfb, then chop_out held in phase A (clk high, chop_en
+  high) into lpf with 10 pF on each filter output, and the top level's wire load estimates;
+  bias_dac from the 1 uA PTAT iref at code 16 gives the OTA its ibias and vcm and the filter its
+  currents. The DM loop is broken at the OTA's output pins by Tian's method, injected antisymmetrically;
   T = (Tv Ti - 1)/(Tv + Ti + 2). The CMFB senses the pins inside the cell, so no pin-level break
   cuts the CM loop; its reference vcm enters through a copy of the sense network where the
   output CM does, so T = H/(1 - H) with H the CM transfer from vcm. Both margins are folded into

@@ -187,3 +187,11 @@ Runs are `signoff sim signoff/bridge_afe.toml BENCH --corner C` on the schematic
 | The model's THD with G2's and G4's laws added (quintic fits) stayed 1.1 dB (ss_cold) and 1.6 dB (ff_cold) from the transistors' | a third-order term that grows with frequency was missing: the input pairs' gate charge, which G2's and G4's mostly cancelling currents leave exposed (G2 alone: its third-harmonic gate current -84 dBc at 2.5 kHz, -78 at 5 kHz, ss_cold) | the gates' charge past its linear part in the model (tau3_gate, tau5_gate), and a seventh-order term in each law for HD7: within 0.74 dB at every corner |
 | The model bench's first run with the gate charge stopped on "sweep is not smooth" (tt) | the gate capacitance has a cusp at 0 V (0.6603 pF against 0.6628 pF at +-20 mV), which a fit of the capacitance cannot follow | the charge is integrated from the .ac points and fitted instead (extract.charge_law) |
 | With the model's new scalar words, the logic bench would have failed in CI: its parameter writer (tb/model_params.py) still wrote seven words, and write_params refused the file | the parameter file's layout changed in model/extract.py and model/bridge_afe.sv, and the logic bench's own writer was not in the same change | tb/model_params.py writes the new words as zeros (a355b93); the CI run started before the fix was stopped, and the run of a355b93 gave the logic bench 0 failures |
+
+## The OTA's phase margin on its real load
+
+| what failed | cause | fix |
+|---|---|---|
+| stb, once it loaded the OTA with chop_out in phase A into lpf with bias_dac and the top level's wire estimates (10 pF on each filter output), read pm_dm 57.38 deg at ff_hot and 57.86 at ff_cold (61.43 at tt), pm_cm 60.94 and 60.23 (`signoff sim` on ea766c3's ota_fc, drawn) | Cc 0.51 pF and Rz 5.3 k were sized for ~1.3 pF on each output; chop_out and G1's three input pairs add ~3.4 pF behind ~2.3 k, which pulls the output pole down towards the 6 MHz crossover. The bench's 1 pF a side stood in for that load and hid it | Rz ~16 k (4 segments of 17 um), Cc unchanged: the LHP zero sits on the loaded output pole; pm_dm 65.91 (ff_hot) to 78.57, pm_cm 63.50 (ff_cold) to 72.78 (stb at five corners, drawn ota_fc, this change) |
+| First attempt: Cc 0.61 pF with Rz ~10.5 k gave pm_dm 65.89 to 75.56 and pm_cm 62.45 to 71.13, but the step's gain at ss_cold fell to 24.437 from 24.516 (offset 3 sigma -23.8 to 24.9 uV at tt, ripple 0.835 mV at ff_cold) | a larger Cc lowers the crossover (4.50 against 4.99 MHz at ss_cold), and the chain loses gain in the slower settling after each chopper edge | left out; Rz alone moves the zero and keeps the crossover, and the gain at ss_cold reads 24.503 with Rz 16 k |
+| Scratch trials on the extracted netlist at ff_hot (Cc, Rz edited in signoff's deck): Cc 0.69 pF alone 63.6 deg, Rz 10.6 k alone 61.5, Rz 16 k alone 65.9 (66.2 at ff_cold) | Rz near (1 + C_load/Cc)/gm2 cancels the output pole; below it the zero sits too high | Rz 16 k kept |
