@@ -291,8 +291,7 @@ Findings
      - serious
      - each figure made once (R38)
      - CI's summed time in the README
-     - open: 8,339 s and 23.5 minutes with the filter drawn (CI run of 9af746c), then 13,380 s
-       and 36.0 minutes after the review's repairs (CI run of a355b93), over the budget
+     - open: 16,509 s and 47.9 minutes (CI run of 852aac9), over the budget
        (signoff/pending, review:ci_time)
    * - R36
      - the whole macro's flat extraction would lose the inner names that the benches probe

@@ -24,58 +24,49 @@ offset trim: chopping keeps the residual input offset under 50 uV.
 ## Results
 
 The figures below are read from the run of `bash .ci/run` with CI=true on a clean clone of
-commit 9af746c (2026-12-24, 22:24 to 22:47, with an empty HOME, the clone beside the project so
-that signoff's lock check ran), the first with the filter drawn. It ended SIGNOFF PASS on all
-five configurations: bridge_afe (lock, 28 of 28 rows, the three planted faults caught), lpf
-(lock, DRC, LVS, extraction and the cutoff row on the drawn filter), and chop_in, ota_fc and rfb
-(lock, DRC, LVS, extraction, their row; rfb's run caught the layout fault); 132 tests passed.
-The run of `bash .ci/run` on a clean clone of a355b93 (the review's repairs: the command
-benches under signoff's init, the trim's 10 mV tone, the model's G2 and G4 laws; 2026-12-25,
-01:30 to 02:06, empty HOME, beside the project) ended SIGNOFF PASS on all five configurations
-again, with 150 tests passed, every row's figure the same except the four marked "CI of
-a355b93", but over CI's time budget (below). signoff/pending holds the design-review finding R2,
-CI's time, and the three parts not drawn yet (chop_out, bias_dac and the macro's top level). Offset and ripple are
-signoff's statistic over the samples (mean +- 3 sigma, mean + 3 sigma). "layout" means the chain
-ran on the extracted chop_in, ota_fc, rfb and lpf, with parallel fingers merged
-(layout/extract.tcl), and bias_dac and chop_out as schematics; stb_lpf and pm_level break the
-filter's loops on the schematics of gm_cell and tune_amp ("schematic"); the model's rows run the
-real-number model against the chain at the same corner.
+commit 852aac9 (2026-12-25, 11:49 to 12:37, with an empty HOME, the clone beside the project so
+that signoff's lock check ran). It ended SIGNOFF PASS on all five configurations: bridge_afe
+(lock, 28 of 28 rows, the three planted faults caught), lpf (lock, DRC, LVS, extraction and the
+cutoff row on the drawn filter), and chop_in, ota_fc and rfb (lock, DRC, LVS, extraction, their
+row; rfb's run caught the layout fault); 150 tests passed. It was over CI's time budget
+(below). signoff/pending holds the design-review finding R2, CI's time, and the three parts not
+drawn yet (chop_out, bias_dac and the macro's top level). Offset and ripple are signoff's
+statistic over the samples (mean +- 3 sigma, mean + 3 sigma). "layout" means the chain ran on
+the extracted chop_in, ota_fc, rfb and lpf, with parallel fingers merged (layout/extract.tcl),
+and bias_dac and chop_out as schematics; stb loads the OTA with rfb, chop_out in phase A and
+lpf as in the chain; stb_lpf and pm_level break the filter's loops on the schematics of gm_cell
+and tune_amp ("schematic"); the model's rows run the real-number model against the chain at the
+same corner.
 
 | row | limit | worst | where | range over corners | source | status |
 |---|---|---|---|---|---|---|
-| gain from the bridge (V/V) | 23.765 to 25.235 | 24.516 | ss_cold | 24.516 to 24.578 | layout | met |
+| gain from the bridge (V/V) | 23.765 to 25.235 | 24.572 | tt | 24.503 (ss_cold) to 24.572 | layout | met |
 | input noise at 1 kHz, chopped estimate (nV/rtHz) | <= 30 | 25.07 | ss_hot | 17.22 to 25.07 | layout | met (tt 20.80, stretch 22 met) |
 | own: the chain's input noise, amplifier and filter (nV/rtHz) | <= 30 | 26.28 | ss_hot | 18.31 to 26.28 | layout | met |
 | own: filter noise referred to the bridge (nV/rtHz) | <= 10 | 7.90 | ss_hot | 7.06 (tt) | layout | met |
-| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | 25.91 | tt | -21.85 to 25.91 | layout | met |
-| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 0.792 | ff_cold | 0.458 to 0.792 | layout | met |
-| OTA differential loop phase margin (deg) | >= 60 | 65.6 | ff_cold | 65.6 to 75.1 | layout | met |
-| OTA common-mode loop phase margin (deg) | >= 60 | 63.8 | ff_cold | 63.8 to 71.7 | layout | met |
+| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | 24.02 | ss_hot | -19.09 to 24.02 | layout | met |
+| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 0.612 | ff_hot | 0.349 to 0.612 | layout | met |
+| OTA differential loop phase margin (deg) | >= 60 | 65.9 | ff_hot | 65.9 to 78.6 | layout | met |
+| OTA common-mode loop phase margin (deg) | >= 60 | 63.5 | ff_cold | 63.5 to 72.8 | layout | met |
 | supply current at tt, bridge excluded, code 31 (uA) | <= 800 | 526.4 | tt | | layout | met |
-| step settles within 5% of 24.5 x step, every corner (us) | <= 200 | 52.1 | ss_cold | 37.8 to 52.1 | layout | met (tt 43.7) |
+| step settles within 5% of 24.5 x step, every corner (us) | <= 200 | 52.2 | ss_cold | 37.8 to 52.2 | layout | met (tt 43.7) |
 | filter loops' worst phase margin (deg) | >= 60 | 62.6 | ff_hot | 62.6 to 69.3 | schematic | met |
 | own: tune_amp's Vref level loop phase margin (deg) | >= 60 | 76.5 | ss_hot | 76.5 to 79.5 | schematic | met |
 | common-mode error after power-up from zero, then code 31 loaded (mV) | <= 50 | 1.91 | ff_hot | 1.07 to 1.91 | layout | met |
 | own: tuning-loop error after power-up, code 31 (mV) | <= 10 | 1.29 | ss_cold | 0.29 to 1.29 | layout | met |
 | own: OTA DC gain loaded by rfb (dB) | >= 86 | 89.5 | ss_hot | 89.5 to 103.3 | layout | met |
-| cutoff error after the trim (%), trim measurements | <= 10, <= 6 | 1.86, 5 | ff_hot, ff_cold | 0.87 to 1.86 (CI of a355b93) | layout | met |
-| model against the chain on DC gain (%) | <= 1.5 | 0.0246 | ss_hot | 0.0092 to 0.0246 (CI of a355b93) | model | met |
-| THD, 2.5 kHz, 16 mV pp, on the model (dBc) | <= -50 (stretch) | -55.35 | ss_cold | -64.65 (tt) to -55.35 (CI of a355b93; on transistors -63.91 to -55.57, doc/design_review.rst) | model | met |
+| cutoff error after the trim (%), trim measurements | <= 10, <= 6 | 1.86, 5 | ff_hot; every corner | 0.87 to 1.86 | layout | met |
+| model against the chain on DC gain (%) | <= 1.5 | 0.0274 | ss_cold | 0.0004 to 0.0274 | model | met |
+| THD, 2.5 kHz, 16 mV pp, on the model (dBc) | <= -50 (stretch) | -55.37 | ss_cold | -64.65 (tt) to -55.37 (on transistors -63.91 to -55.57, doc/design_review.rst) | model | met |
 | afe_ctrl bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | three seeds, 4000 loads each, around the model | logic | met |
 | afe_ctrl flow: violations; setup / hold slack, 5% derate (ns) | 0; >= 0 | 0; 2497.5 / 0.16 | slow / fast Liberty | | flow | met |
 | own: afe_ctrl in the chain, word at the pins after a load (step; power-up) | 15; 63 | 15; 63 | every corner | 15; 63 | layout | met |
 | own: cfg_load to the trim pin (clk periods); trim pin after the rising clk (ns) | 2 to 3; <= 50 | 2.19; 2.7 | ss_hot, ss_cold | 2.19; 2.5 to 2.7 | layout | met |
 
-With the filter drawn, the figures moved from the CI run of 6f4a315 (filter as a schematic) as
-follows: the step's settling time by up to +3.7 us (ss_cold 52.1 against 48.4), the filter
-noise from 7.72 to 7.90 nV/rtHz at ss_hot, the ripple's worst from 0.743 to 0.792 mV (new
-mismatch draws), the cutoff's worst from 2.70 to 1.82%, and pm_lpf's worst from 62.8 to 62.6
-deg, which now runs the cells without their wire estimates (doc/design_review.rst, R24).
-
 Beside these, the blocks' own configurations in the same CI run: chop_in noise 17.23 to 25.07
-nV/rtHz, ota_fc pm_dm 72.6 to 81.5 deg, rfb gain 24.740 to 24.818, lpf cutoff 0.87 to 1.82%
-(five trim measurements at every corner), each SIGNOFF PASS with DRC 0 and LVS matched; rfb's
-run caught the layout fault.
+nV/rtHz, ota_fc pm_dm 84.3 to 92.9 deg (stb with rfb, chop_out and lpf as schematics), rfb gain
+24.740 to 24.818, lpf cutoff 0.87 to 1.86% (five trim measurements at every corner), each
+SIGNOFF PASS with DRC 0 and LVS matched; rfb's run caught the layout fault.
 
 ## The drawn blocks
 
@@ -84,12 +75,12 @@ device generators, and every chain row above runs on their extracted netlists (c
 only); bias_dac and chop_out are schematics. Each has a configuration of its own with one locked
 row on that block, DRC in KLayout's deck and Magic's full rules, and LVS with Netgen.
 
-| block | matching | area (um^2, CELL.area_um2 in the CI run of 9af746c) | own row | figure (the same run) |
+| block | matching | area (um^2, CELL.area_um2 in the CI run of 852aac9) | own row | figure (the same run) |
 |---|---|---|---|---|
 | chop_in | four transmission gates wired as mirror images about the centre line, phase logic beside them | 7,161 | noise.vn_nv <= 30 nV/rtHz | 17.23 to 25.07 |
-| ota_fc | input pair six instances a side, ABABAB over BABABA with dummies; CMFB pair interleaved; unit sinks and resistors as arrays | 60,846 | stb.pm_dm_deg >= 60 | 72.6 to 81.5 (65.6 to 75.1 with rfb drawn too, in the chain's configuration) |
+| ota_fc | input pair six instances a side, ABABAB over BABABA with dummies; CMFB pair interleaved; unit sinks and resistors as arrays | 61,436 | stb.pm_dm_deg >= 60 | 84.3 to 92.9 (65.9 to 78.6 with rfb and lpf drawn too, in the chain's configuration) |
 | rfb | 66 units and two dummies in one row, p and n interleaved, Rin's units spread through Rf's, Cf beside the Rf end | 9,022 | dc_gain.gain 23.765 to 25.235 | 24.740 to 24.818 |
-| lpf | G1 and G3 unit by unit interleaved (their pair wells crosswise); G4, the master and G2 in one orientation, master in the middle; C1 and C2 one array of the 1.25 pF unit on a common centroid with dummies; CM Miller caps beside their cells | 1,249,200 (2,175 x 574 um) | trim.fc_err_pct <= 10% | 0.87 to 1.82 |
+| lpf | G1 and G3 unit by unit interleaved (their pair wells crosswise); G4, the master and G2 in one orientation, master in the middle; C1 and C2 one array of the 1.25 pF unit on a common centroid with dummies; CM Miller caps beside their cells | 1,249,181 (2,175 x 574 um) | trim.fc_err_pct <= 10% | 0.87 to 1.86 |
 
 The planted layout fault (tests/faults/rfb_vg_in_track.patch: one side's virtual ground and input
 on one track, which shorts Rin) fails rfb's LVS, which passes without it. The plots are drawn from the GDS by
@@ -104,59 +95,50 @@ lpf, left to right: the C1/C2 array, G1 with G3, G4, the master, G2, tune_amp:
 ![lpf](doc/plots/layout_lpf.png)
 
 The step response at tt (doc/plots/step_tt.png, drawn by doc/plots/plot_datasheet.py from the
-step record of the CI run of 9af746c; the datasheet's other plots come from the same script):
+step record of the CI run of 852aac9; the datasheet's other plots come from the same script):
 
 ![step at tt](doc/plots/step_tt.png)
 
 ## CI time
 
-The CI run of a355b93 took 36.0 minutes (01:30:11 to 02:06:09) and 13,380 s summed, over the
-budget of 30 minutes and 10,000 s: offset 3,968 s, ripple 3,360, step 1,785, model 1,683,
-powerup 899, trim 455 and 251 (lpf), noise 311, the rest 668. The model bench grew by 1,089 s
-against the run of 9af746c: signoff's init makes every point of its DC sweep take gmin stepping,
-and it now also sweeps G4 and G2 alone and reads G2's gate capacitance at 25 inputs. The chain
-transients, whose decks and netlists did not change, took 1.4 to 1.7 times their time in the
-run of 9af746c (offset 3,968 against 2,423 s), which is more than the quarter seen between runs
-before; the machine ran nothing else that we started. The budget is open on signoff/pending
-(doc/failures.md). The table below is the run of 9af746c, the last inside it.
-
-
-The CI run of 9af746c took 23.5 minutes (22:24:10 to 22:47:41) on the 8-core machine with
-nothing else running: bridge_afe's `signoff run` with its rows 1,069 s and its planted faults
-163 s, then the four block configurations. It ended SIGNOFF PASS on all five configurations.
-The table sums each simulation run's time from its deck (or its command) to its last file, over
-its corners and samples, as doc/ci_time.py reads them from that run's folders (one ngspice thread
-a run, up to eight at once, so a run's time includes any wait for a free core):
+The CI run of 852aac9 took 47.9 minutes (11:49 to 12:37) on the 8-core machine and 16,509 s
+summed, over the budget of 30 minutes and 10,000 s; the budget is open on signoff/pending
+(doc/failures.md). bridge_afe's `signoff run` took 2,282 s with its rows and 259 s with its
+planted faults, then the four block configurations. The table sums each simulation run's time
+from its deck (or its command) to its last file, over its corners and samples, as
+doc/ci_time.py reads them from that run's folders (one ngspice thread a run, up to eight at
+once, so a run's time includes any wait for a free core):
 
 | configuration: bench | runs | seconds |
 |---|---|---|
-| bridge_afe: offset | 60 | 2,423 |
-| bridge_afe: ripple | 40 | 2,011 |
-| bridge_afe: step | 5 | 1,244 |
-| bridge_afe: powerup | 5 | 673 |
-| bridge_afe: model | 5 | 594 |
-| bridge_afe: trim | 5 | 341 |
-| lpf: trim | 5 | 303 |
-| bridge_afe: noise | 5 | 231 |
-| bridge_afe: fault bias_dac_ota_units (noise) | 5 | 226 |
-| chop_in: noise | 5 | 93 |
-| bridge_afe: flow | 1 | 58 |
-| bridge_afe: fault logic_one_flop_sync (logic) | 1 | 31 |
-| bridge_afe: logic | 1 | 29 |
-| bridge_afe: stb_lpf | 5 | 19 |
-| bridge_afe: fault tune_amp_no_cc (stb_lpf) | 5 | 17 |
-| rfb: dc_gain | 5 | 16 |
-| bridge_afe: ota_ol | 5 | 15 |
-| bridge_afe: stb | 5 | 8 |
-| ota_fc: stb | 5 | 6 |
-| bridge_afe: lpf_noise | 2 | 3 |
-| all | 175 | 8,339 |
+| bridge_afe: offset | 60 | 4,475 |
+| bridge_afe: ripple | 40 | 3,636 |
+| bridge_afe: model | 5 | 2,554 |
+| bridge_afe: step | 5 | 2,198 |
+| bridge_afe: powerup | 5 | 1,320 |
+| bridge_afe: trim | 5 | 451 |
+| lpf: trim | 5 | 442 |
+| bridge_afe: faults/bias_dac_ota_units | 5 | 420 |
+| bridge_afe: noise | 5 | 269 |
+| chop_in: noise | 5 | 182 |
+| bridge_afe: flow | 1 | 116 |
+| bridge_afe: logic | 1 | 105 |
+| bridge_afe: stb | 5 | 78 |
+| bridge_afe: faults/logic_one_flop_sync | 1 | 78 |
+| ota_fc: stb | 5 | 62 |
+| bridge_afe: stb_lpf | 5 | 32 |
+| rfb: dc_gain | 5 | 32 |
+| bridge_afe: faults/tune_amp_no_cc | 5 | 32 |
+| bridge_afe: ota_ol | 5 | 20 |
+| bridge_afe: lpf_noise | 2 | 6 |
+| all | 175 | 16,509 |
 
-The sum is 2,374 s above the CI run of cfa4336 (5,965 s, 16.0 minutes, the filter a
-schematic). The largest rises are the chain transients (offset +672 s, ripple +464, step +475),
-which now simulate the extracted filter with its 734 resistor segments and 4,371 parasitic
-capacitors, and lpf.toml's trim (303 s) is new. Two runs of the same circuits have differed by
-about a quarter (below).
+stb now simulates chop_out and lpf behind the OTA (78 and 62 s against 8 and 6). Every other
+bench ran the decks of the CI run of a355b93 (13,380 s, 36.0 minutes) with ota_fc's new Rz, and
+took 0.9 to 1.8 times as long here (offset 4,475 against 3,968 s, model 2,554 against 1,683,
+lpf's trim 442 against 251); this was not traced. The run of 9af746c, the last inside the
+budget, took 8,339 s and 23.5 minutes.
+
 Earlier runs of the same command: 5,965 s and 16.0 minutes (cfa4336, the filter a schematic), 6,984 s and 19.5 minutes (6f4a315, the same circuits and
 benches but for the read-back node), 6,535 s and 17.6 minutes (f7b0db9, before afe_ctrl ran in
 the step and power-up benches, whose runs then grew from 671 to 895 s and from 598 to 654 s: 15

@@ -43,10 +43,8 @@ slow corners at 1.62 V with resistors and capacitors high, fast at 1.98 V with t
 
 ## Results
 
-All figures: the CI run of commit 9af746c (`bash .ci/run` with CI=true on a clean clone,
-2026-12-24, SIGNOFF PASS on all five configurations), worst over the five corners, except those
-marked "CI of a355b93" (the same command after the review's repairs, also SIGNOFF PASS on all
-five; the other rows read the same there). "layout"
+All figures: the CI run of commit 852aac9 (`bash .ci/run` with CI=true on a clean clone,
+2026-12-25, SIGNOFF PASS on all five configurations), worst over the five corners. "layout"
 means the chain ran on the extracted chop_in, ota_fc, rfb and lpf with bias_dac and chop_out as
 schematics; "schematic" that the bench breaks the filter's loops on the schematics of gm_cell
 and tune_amp; "model" the real-number model against the chain at the same corner; "logic" and
@@ -54,22 +52,22 @@ and tune_amp; "model" the real-number model against the chain at the same corner
 
 | figure | limit | result | source |
 |---|---|---|---|
-| gain from the bridge (V/V) | 24.5 +- 3% | 24.516 to 24.578 | layout |
+| gain from the bridge (V/V) | 24.5 +- 3% | 24.503 to 24.572 | layout |
 | input noise at 1 kHz, chopped estimate (nV/rtHz) | <= 30 (stretch 22 at tt) | 25.07 worst (ss_hot), 20.80 at tt | layout |
 | the chain's input noise, amplifier and filter (nV/rtHz) | <= 30 | 26.28 worst (ss_hot) | layout |
 | filter noise referred to the bridge (nV/rtHz) | <= 10 | 7.90 worst (ss_hot), 7.06 at tt | layout |
-| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | -21.85 to 25.91 | layout |
-| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 0.792 worst (ff_cold) | layout |
-| OTA phase margin, differential / common mode (deg) | >= 60 | 65.6 / 63.8 worst (ff_cold) | layout |
+| residual input offset, mean +- 3 sigma of 12 samples (uV) | +-50 | -19.09 to 24.02 | layout |
+| chopping ripple, mean + 3 sigma of 8 samples (mV pp) | <= 5 | 0.612 worst (ff_hot) | layout |
+| OTA phase margin, differential / common mode, loaded by chop_out and lpf (deg) | >= 60 | 65.9 worst (ff_hot) / 63.5 worst (ff_cold) | layout |
 | supply current at tt, bridge excluded, code 31 (uA) | <= 800 | 526.4 | layout |
-| step settling to 5% (us) | <= 200 | 37.8 to 52.1 (tt 43.7) | layout |
-| cutoff after the trim at 27 C, over -40 and 105 C (%) | <= 10 | 1.86 worst (ff), 1.77 at ss, 0.87 at tt (CI of a355b93, 10 mV trim tone) | layout |
+| step settling to 5% (us) | <= 200 | 37.8 to 52.2 (tt 43.7) | layout |
+| cutoff after the trim at 27 C, over -40 and 105 C (%) | <= 10 | 1.86 worst (ff), 1.77 at ss, 0.87 at tt | layout |
 | trim measurements | <= 6 | 5 | layout |
 | filter loops' phase margin (deg) | >= 60 | 62.6 worst (ff_hot) | schematic |
 | Vref level loop phase margin (deg) | >= 60 | 76.5 worst (ss_hot) | schematic |
 | common-mode error after power-up, then code 31 loaded (mV) | <= 50 | 1.91 worst | layout |
-| model against transistors on DC gain (%) | <= 1.5 | 0.0092 to 0.0246 (ss_hot; CI of a355b93) | model |
-| THD, 2.5 kHz, 16 mV pp at the input (dBc) | <= -50 (stretch) | -55.35 worst (ss_cold), -64.65 at tt (CI of a355b93) | model |
+| model against transistors on DC gain (%) | <= 1.5 | 0.0004 to 0.0274 (ss_cold) | model |
+| THD, 2.5 kHz, 16 mV pp at the input (dBc) | <= -50 (stretch) | -55.37 worst (ss_cold), -64.65 at tt | model |
 | THD of the same tone on transistors (dBc; a design-review run, not a row) | | -55.57 worst (ss_cold), -58.56 ss_hot, -59.65 ff_cold, -61.31 ff_hot, -63.91 tt | layout |
 | afe_ctrl bench failures, reset unknowns | 0, 0 | 0, 0 (three seeds, 4000 loads each) | logic |
 | afe_ctrl flow: violations, setup / hold slack (ns) | 0, >= 0 | 0, 2497.5 / 0.16 | flow |
@@ -109,7 +107,7 @@ runs the procedure on the transistor netlist; trim/measure.py and trim/search.py
 measurement and the search, with known-answer tests in tests/.
 
 Code to corner at tt, 27 C (the drawn lpf with bias_dac; the -3 dB point of each code's .ac
-magnitude in the model bench's run at tt in the CI run of 9af746c; the table is
+magnitude in the model bench's run at tt in the CI run of 852aac9; the table is
 doc/plots/code_table_tt.md, generated with the plot). The drawn filter's corner is 7.7 to 8.1% below
 the schematic's at every code (10.68 against 11.58 kHz at N = 16, CI run of 261f93a), so the
 trim picks a higher code (14 at tt against 11):
@@ -120,14 +118,14 @@ trim picks a higher code (14 at tt against 11):
 
 | block | area (um^2) | source |
 |---|---|---|
-| chop_in | 7,161 | drawn, CELL.area_um2 in the CI run of 9af746c |
-| ota_fc | 60,846 | drawn, same run |
+| chop_in | 7,161 | drawn, CELL.area_um2 in the CI run of 852aac9 |
+| ota_fc | 61,436 | drawn, same run |
 | rfb | 9,022 | drawn, same run |
-| lpf (five gm_cells, tune_amp, the C1/C2 array) | 1,249,200 (2,175 x 574 um) | drawn, same run |
+| lpf (five gm_cells, tune_amp, the C1/C2 array) | 1,249,181 (2,175 x 574 um) | drawn, same run |
 | afe_ctrl | 4,900 (70 x 70 um die) | the stock OpenROAD flow's floorplan |
 | bias_dac, chop_out | not drawn | |
 
-The drawn blocks take 1,326,229 um^2. The top level, which places and wires them, is not drawn
+The drawn blocks take 1,326,800 um^2. The top level, which places and wires them, is not drawn
 yet, so the macro's size is not known.
 
 ![lpf](plots/layout_lpf.png)
@@ -135,7 +133,7 @@ yet, so the macro's size is not known.
 ## Plots
 
 Drawn by doc/plots/plot_datasheet.py (`make datasheet-plots`) from the records that the step,
-noise and model benches left at tt in the CI run of 9af746c.
+noise and model benches left at tt in the CI run of 852aac9.
 
 ![step at tt](plots/step_tt.png)
 

@@ -98,7 +98,7 @@ ff_cold) is the coupling of neighbouring p and n units, 1.35 fF a pair at minimu
 Layout, 203 x 302 um (the plan said about 220 x 160; the resistor arrays take most of it). Rows,
 bottom to top: the CM-sense and Rf poly resistors with their MIM caps above them; the degenerated
 NMOS units, each over its own resistor, the reference units interleaved with the folding sinks;
-the undegenerated NMOS units; Rz and the NMOS cascodes; the input pair ABABAB over BABABA with a
+the undegenerated NMOS units; the NMOS cascodes; the input pair ABABAB over BABABA with a
 dummy at each row end, in its own n-well on the tail; stage 2 with Rz and Cc beside it, the PMOS
 cascodes, the CMFB pair as 12 interleaved instances; the PMOS unit sources. Each terminal reaches
 its net's metal3 track in the channel by a metal2 stub, and metal4 spines at the left join a net's
