@@ -31,7 +31,8 @@ iip 0 mp dc 0 ac {aim}
 iin 0 mn dc 0 ac {-aim}
 
 * the next stage as in cells/bridge_afe.spice: chop_out held in phase A (clk high, chop_en
-* high) into lpf, 10 pF on each filter output, and the top level's wire load estimates
+* high) into lpf, 10 pF on each filter output, and the top level's wire load estimates (a copy,
+* kept in step by tests/test_stb_wires.py)
 vclk clk 0 {vdd}
 vclkb clkb 0 0
 ven chop_en 0 {vdd}

@@ -123,13 +123,14 @@ XMN5a  vop vbn s5a vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=7 ad=4.64 as=4.64 pd=
 XMN5b  von vbn s5b vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XRN5a  s5a vss vss sky130_fd_pr__res_high_po w=5.73 l=36.7
 XRN5b  s5b vss vss sky130_fd_pr__res_high_po w=5.73 l=36.7
-* Miller compensation, 0.51 pF: DM loop crossover ~ 6.5 MHz at beta ~ 1/25.5 with the chain's
-* load (GBW ~ 170 MHz), chopper-edge settling tau ~ 25 ns
+* Miller compensation, 0.51 pF: DM loop crossover 5.0 to 6.7 MHz at beta ~ 1/25.5 with the
+* chain's load (6.0 at tt: GBW ~ 150 MHz), chopper-edge settling tau ~ 27 ns
 XCca   o1p zp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCcb   o1n zn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* Rz ~ 16 k ~ (1 + C_load/Cc)/gm2: the LHP zero (~20 MHz) sits on the loaded output pole and
-* lifts the CM loop's phase too; the high-frequency DM loop gain (Cf raises beta there) stays
-* below -14 dB. Beside Cc in the stage-2 n-well: body on vdd
+* Rz ~ 16 k, above (1 + C_load/Cc)/gm2 ~ 13 k: the LHP zero (~21 MHz) sits just under the
+* loaded output pole and lifts the CM loop's phase too (10.6 k left 61.5 deg at ff_hot); past
+* crossover the DM loop gain keeps a shelf (Cf raises beta there) of -8 dB at worst (ss), gain
+* margin 25 dB. Beside Cc in the stage-2 n-well: body on vdd
 XRza   zp vop vdd sky130_fd_pr__res_high_po w=1.41 l=68
 XRzb   zn von vdd sky130_fd_pr__res_high_po w=1.41 l=68
 

@@ -292,8 +292,8 @@ Findings
      - each figure made once (R38)
      - CI's summed time in the README
      - open: 16,509 s and 47.9 minutes (CI run of 852aac9), over the budget; 9,395 s
-       and 28.3 minutes for the same decks (CI run of 0c81cb2) (signoff/pending,
-       review:ci_time)
+       and 28.3 minutes, 8,493 s and 26.5 minutes for the same decks on another machine (CI
+       runs of 0c81cb2 and ae32a44) (signoff/pending, review:ci_time)
    * - R36
      - the whole macro's flat extraction would lose the inner names that the benches probe
      - serious

@@ -140,8 +140,9 @@ lpf's trim 442 against 251); this was not traced. The run of 9af746c, the last i
 budget, took 8,339 s and 23.5 minutes. The CI run of 0c81cb2, the same decks and circuits on
 another machine of the same kind (2026-12-25, 12:53 to 13:21), took 28.3 minutes and 9,395 s
 summed, inside the budget, with the figures given above (offset 2,320 s, ripple 1,899, model
-1,593, step 1,296). The same decks took 1.76 times as long on one machine as on the other, so
-the budget stays open: a run 6% under it on one machine does not keep it on another.
+1,593, step 1,296); the CI run of ae32a44 on that machine took 26.5 minutes and 8,493 s. The
+same decks took 1.76 times as long on one machine as on the other, so the budget stays open: a
+run 6 to 15% under it on one machine does not keep it on another.
 
 Earlier runs of the same command: 5,965 s and 16.0 minutes (cfa4336, the filter a schematic), 6,984 s and 19.5 minutes (6f4a315, the same circuits and
 benches but for the read-back node), 6,535 s and 17.6 minutes (f7b0db9, before afe_ctrl ran in

@@ -81,8 +81,19 @@ ff_cold) is the coupling of neighbouring p and n units, 1.35 fF a pair at minimu
 - Stage 1: PMOS-lvt input pair into NMOS folding sinks, NMOS and PMOS cascodes. Stage 2: class-A
   PMOS-lvt common source per side with an NMOS sink, Miller Cc + Rz per side (0.51 pF, ~16 k).
   The output drives rfb, the CM sense and, through chop_out, G1's three input pairs: ~1.3 pF
-  plus ~3.4 pF behind ~2.3 k at the 6.5 MHz crossover, so the output pole sits near 25 MHz.
-  Rz ~ (1 + C_load/Cc)/gm2 puts the LHP zero on it; Cc sets the DM crossover.
+  plus ~3.4 pF behind ~2.3 k at the 5 to 6.7 MHz crossover, so the output pole sits near 25 MHz.
+  Rz 16 k, above (1 + C_load/Cc)/gm2 ~ 13 k, puts the LHP zero (~21 MHz) just under it; Cc sets
+  the DM crossover. Past crossover the DM loop gain rises again to a shelf near 24 to 34 MHz
+  where Cf raises beta: -10.4 dB at tt, -7.8 at ss_hot and ss_cold, -14.7 at ff_hot and -15.2
+  at ff_cold, its phase there -57 to -92 deg; the gain margin is 24.7 dB (ss_cold) to 30.9 dB
+  (ff_hot).
+- The drawn neighbours cost margin. At ff_hot stb reads pm_dm 84.3 deg with rfb and lpf as
+  schematics (ota_fc.toml), 76.3 with rfb drawn, 73.0 with lpf drawn and 65.9 with both
+  (bridge_afe.toml). ota_fc.toml's figure is therefore the block's, not the chain's.
+  The shelf and gain-margin figures come from copies of the stb decks of the CI run of ae32a44
+  with dm_db written out; the one-drawn-block figures from a copy of `signoff sim` stb's ff_hot
+  deck on ae32a44 with one block's netlist swapped for its schematic; both run under the kit's
+  ngspice init.
 - CMFB: the output CM is sensed by resistors against vcm through an equal network into one
   undegenerated PMOS-lvt pair, whose current steers part of the folding sinks through a lag-lead
   split mirror. Both stages sit inside the CM loop, compensated by the same Miller capacitors.
@@ -630,7 +641,8 @@ and cells. The notes below hold what a reader of a deck needs and the deck does 
   review S6). The ripple is the OTA's chopped offset left by the filter, so it needs mismatch.
 - stb: the amplifier as in the chain with both choppers in phase A: 235 ohm a side from vdd/2 for
   the bridge and chop_in; on the output, rfb, then chop_out held in phase A (clk high, chop_en
-  high) into lpf with 10 pF on each filter output, and the top level's wire load estimates;
+  high) into lpf with 10 pF on each filter output, and the top level's wire load estimates
+  (copied; tests/test_stb_wires.py keeps the copy in step with cells/bridge_afe.spice);
   bias_dac from the 1 uA PTAT iref at code 16 gives the OTA its ibias and vcm and the filter its
   currents. The DM loop is broken at the OTA's output pins by Tian's method, injected antisymmetrically;
   T = (Tv Ti - 1)/(Tv + Ti + 2). The CMFB senses the pins inside the cell, so no pin-level break
