@@ -291,9 +291,9 @@ Findings
      - serious
      - each figure made once (R38)
      - CI's summed time in the README
-     - open: 16,509 s and 47.9 minutes (CI run of 852aac9), over the budget; 9,395 s
-       and 28.3 minutes, 8,493 s and 26.5 minutes for the same decks on another machine (CI
-       runs of 0c81cb2 and ae32a44) (signoff/pending, review:ci_time)
+     - open: 16,509 s and 47.9 minutes (CI run of 852aac9), over the budget; the same decks
+       took 8,493 to 15,712 s in three runs on one other machine (CI runs of 0c81cb2, ae32a44
+       and c759f6c) (signoff/pending, review:ci_time)
    * - R36
      - the whole macro's flat extraction would lose the inner names that the benches probe
      - serious

@@ -137,12 +137,12 @@ stb now simulates chop_out and lpf behind the OTA (78 and 62 s against 8 and 6).
 bench ran the decks of the CI run of a355b93 (13,380 s, 36.0 minutes) with ota_fc's new Rz, and
 took 0.9 to 1.8 times as long here (offset 4,475 against 3,968 s, model 2,554 against 1,683,
 lpf's trim 442 against 251); this was not traced. The run of 9af746c, the last inside the
-budget, took 8,339 s and 23.5 minutes. The CI run of 0c81cb2, the same decks and circuits on
-another machine of the same kind (2026-12-25, 12:53 to 13:21), took 28.3 minutes and 9,395 s
-summed, inside the budget, with the figures given above (offset 2,320 s, ripple 1,899, model
-1,593, step 1,296); the CI run of ae32a44 on that machine took 26.5 minutes and 8,493 s. The
-same decks took 1.76 times as long on one machine as on the other, so the budget stays open: a
-run 6 to 15% under it on one machine does not keep it on another.
+budget, took 8,339 s and 23.5 minutes. The same decks and circuits, with the figures given
+above, then ran three times on one other machine of the same kind (2026-12-25): 9,395 s and
+28.3 minutes (0c81cb2, 12:53 to 13:21), 8,493 s and 26.5 minutes (ae32a44, 13:24 to 13:50) and
+15,712 s and 44.8 minutes (c759f6c, 14:04 to 14:49; offset 3,457 s, ripple 4,218, model 2,828).
+The sum thus moves by up to 1.9 times from run to run on one machine, not traced, and the
+budget stays open: two runs under it do not keep it.
 
 Earlier runs of the same command: 5,965 s and 16.0 minutes (cfa4336, the filter a schematic), 6,984 s and 19.5 minutes (6f4a315, the same circuits and
 benches but for the read-back node), 6,535 s and 17.6 minutes (f7b0db9, before afe_ctrl ran in
